@@ -1,0 +1,37 @@
+#----------------------------------------------------------------------
+# Makefile  sign-off runs and benches of the boost supply
+#----------------------------------------------------------------------
+CONFIG ?= signoff/boost.toml
+CORNER ?= tt_1v55_27c
+
+.PHONY: all setup regulate bench test pending clean
+
+all: test
+
+# tools the project needs, checked before anything runs
+setup:
+	@for tool in signoff ngspice python3; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+	@test -d "$$PDK_ROOT/sky130A/libs.tech/combined" || { echo "PDK_ROOT has no sky130A"; exit 1; }
+	signoff validate $(CONFIG)
+
+# main job: the regulate bench at typical, figures printed
+regulate: setup
+	signoff sim $(CONFIG) regulate --corner $(CORNER) --samples 0
+
+# any one bench at one corner, for example make bench BENCH=startup
+bench: setup
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# the whole sign-off, then the open items
+test: setup
+	signoff run $(CONFIG)
+	@$(MAKE) --no-print-directory pending
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -vE '^\s*(#|$$)' signoff/pending
+
+clean:
+	rm -rf build

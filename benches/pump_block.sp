@@ -1,0 +1,314 @@
+* pump_block.sp  pump module alone, forced on
+*----------------------------------------------------------------------
+
+*======================================================================
+* supply and clock
+*======================================================================
+vsup vdd 0 {vdd}
+
+* 2 MHz through a kit inverter for real edges
+vclk clkin 0 pulse(0 {vdd} 0 2n 2n 248n 500n)
+xclkp ck clkin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclkn ck clkin 0   0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+*======================================================================
+* modules
+*======================================================================
+
+* out held at 4.4 V
+xload vdd 0 ck out_load pump_module
+cload out_load 0 2n
+rhold out_load hold 100
+vhold hold 0 4.4
+
+* no load, every node starts at 0 V
+xopen vdd 0 ck out_open pump_module
+copen out_open 0 20p
+
+* restart after a pause: out preset, buckets and drivers discharged, 10 uA load
+xrestart vdd 0 ck out_restart pump_module
+crestart out_restart 0 2n
+rrestart out_restart 0 440k
+
+* one bucket on a 1 V/us ramp, to read Cb at the corner
+vramp ramp 0 pwl(0 0 12u 12)
+xbucket ramp bucket sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8
+vbucket bucket 0 0
+
+* Wells start at out, where the well switches hold them during a pause.
+.ic v(out_load)=4.4 v(xload.well_a)=4.4 v(xload.well_b)=4.4
+.ic v(out_restart)=4.4 v(xrestart.well_a)=4.4 v(xrestart.well_b)=4.4
+
+.tran 5n 12u uic
+
+* nodes of the three modules, all used by the oxide check
+.save v(out_load) v(out_open) v(out_restart) v(xload.b1_a) v(xload.b1_b) v(xload.b2_a)
++ v(xload.b2_b) v(xload.b3_a) v(xload.b3_b) v(xload.charge_a) v(xload.charge_b)
++ v(xload.charge_gate_a) v(xload.charge_gate_b) v(xload.nstack_a) v(xload.nstack_b)
++ v(xload.stack1_gate_a) v(xload.stack1_gate_b) v(xload.stack2_gate_a) v(xload.stack2_gate_b)
++ v(xload.t1_a) v(xload.t1_b) v(xload.t2_a) v(xload.t2_b) v(xload.t3_a) v(xload.t3_b)
++ v(xload.well_a) v(xload.well_b) v(xload.xdrv1_a.inb) v(xload.xdrv1_a.x) v(xload.xdrv1_a.y)
++ v(xload.xdrv1_b.inb) v(xload.xdrv1_b.x) v(xload.xdrv1_b.y) v(xload.xdrv2_a.inb)
++ v(xload.xdrv2_a.x) v(xload.xdrv2_a.y) v(xload.xdrv2_b.inb) v(xload.xdrv2_b.x)
++ v(xload.xdrv2_b.y) v(xload.xdrvc_a.inb) v(xload.xdrvc_a.x) v(xload.xdrvc_a.y)
++ v(xload.xdrvc_b.inb) v(xload.xdrvc_b.x) v(xload.xdrvc_b.y) v(xload.xphase.ckb)
++ v(xload.xphase.d11) v(xload.xphase.d12) v(xload.xphase.d13) v(xload.xphase.d21)
++ v(xload.xphase.d22) v(xload.xphase.d23) v(xload.xphase.e11) v(xload.xphase.e12)
++ v(xload.xphase.e21) v(xload.xphase.e22) v(xload.xphase.n1) v(xload.xphase.n1s)
++ v(xload.xphase.n2) v(xload.xphase.n2s) v(xopen.b1_a) v(xopen.b1_b) v(xopen.b2_a)
++ v(xopen.b2_b) v(xopen.b3_a) v(xopen.b3_b) v(xopen.charge_a) v(xopen.charge_b)
++ v(xopen.charge_gate_a) v(xopen.charge_gate_b) v(xopen.nstack_a) v(xopen.nstack_b)
++ v(xopen.stack1_gate_a) v(xopen.stack1_gate_b) v(xopen.stack2_gate_a) v(xopen.stack2_gate_b)
++ v(xopen.t1_a) v(xopen.t1_b) v(xopen.t2_a) v(xopen.t2_b) v(xopen.t3_a) v(xopen.t3_b)
++ v(xopen.well_a) v(xopen.well_b) v(xopen.xdrv1_a.inb) v(xopen.xdrv1_a.x) v(xopen.xdrv1_a.y)
++ v(xopen.xdrv1_b.inb) v(xopen.xdrv1_b.x) v(xopen.xdrv1_b.y) v(xopen.xdrv2_a.inb)
++ v(xopen.xdrv2_a.x) v(xopen.xdrv2_a.y) v(xopen.xdrv2_b.inb) v(xopen.xdrv2_b.x)
++ v(xopen.xdrv2_b.y) v(xopen.xdrvc_a.inb) v(xopen.xdrvc_a.x) v(xopen.xdrvc_a.y)
++ v(xopen.xdrvc_b.inb) v(xopen.xdrvc_b.x) v(xopen.xdrvc_b.y) v(xopen.xphase.ckb)
++ v(xopen.xphase.d11) v(xopen.xphase.d12) v(xopen.xphase.d13) v(xopen.xphase.d21)
++ v(xopen.xphase.d22) v(xopen.xphase.d23) v(xopen.xphase.e11) v(xopen.xphase.e12)
++ v(xopen.xphase.e21) v(xopen.xphase.e22) v(xopen.xphase.n1) v(xopen.xphase.n1s)
++ v(xopen.xphase.n2) v(xopen.xphase.n2s) v(xrestart.b1_a) v(xrestart.b1_b) v(xrestart.b2_a)
++ v(xrestart.b2_b) v(xrestart.b3_a) v(xrestart.b3_b) v(xrestart.charge_a) v(xrestart.charge_b)
++ v(xrestart.charge_gate_a) v(xrestart.charge_gate_b) v(xrestart.nstack_a) v(xrestart.nstack_b)
++ v(xrestart.stack1_gate_a) v(xrestart.stack1_gate_b) v(xrestart.stack2_gate_a)
++ v(xrestart.stack2_gate_b) v(xrestart.t1_a) v(xrestart.t1_b) v(xrestart.t2_a) v(xrestart.t2_b)
++ v(xrestart.t3_a) v(xrestart.t3_b) v(xrestart.well_a) v(xrestart.well_b)
++ v(xrestart.xdrv1_a.inb) v(xrestart.xdrv1_a.x) v(xrestart.xdrv1_a.y) v(xrestart.xdrv1_b.inb)
++ v(xrestart.xdrv1_b.x) v(xrestart.xdrv1_b.y) v(xrestart.xdrv2_a.inb) v(xrestart.xdrv2_a.x)
++ v(xrestart.xdrv2_a.y) v(xrestart.xdrv2_b.inb) v(xrestart.xdrv2_b.x) v(xrestart.xdrv2_b.y)
++ v(xrestart.xdrvc_a.inb) v(xrestart.xdrvc_a.x) v(xrestart.xdrvc_a.y) v(xrestart.xdrvc_b.inb)
++ v(xrestart.xdrvc_b.x) v(xrestart.xdrvc_b.y) v(xrestart.xphase.ckb) v(xrestart.xphase.d11)
++ v(xrestart.xphase.d12) v(xrestart.xphase.d13) v(xrestart.xphase.d21) v(xrestart.xphase.d22)
++ v(xrestart.xphase.d23) v(xrestart.xphase.e11) v(xrestart.xphase.e12) v(xrestart.xphase.e21)
++ v(xrestart.xphase.e22) v(xrestart.xphase.n1) v(xrestart.xphase.n1s) v(xrestart.xphase.n2)
++ v(xrestart.xphase.n2s)
+.save v(vdd) v(ck) i(vhold) i(vbucket)
+
+.control
+run
+let vsup = mean(v(vdd))
+define least(a, b) (a + b - abs(a - b))/2
+define most(a, b) (a + b + abs(a - b))/2
+set halves = ( a b )
+set others = ( b a )
+
+*======================================================================
+* gate-level gaps in steady state
+*======================================================================
+* An upper switch counts as off with less than 0.5 V of gate drive, and a
+* bottom switch as on from 0.35 V of gate drive.
+let gap_upper = 1
+let gap_bottom = 1
+let gap_rect = 1
+foreach d load open
+  let i = 1
+  while i le 2
+    set h = $halves[$&i]
+    set o = $others[$&i]
+
+    * stack-up of half h
+    let lift = v(x$d[1].nstack_$h) - v(vdd) + 0.35
+    meas tran t_lift when lift=0 fall=1 td=9u
+    let t_from = t_lift - 200n
+    let t_to = t_lift + 100n
+    let charge_drive = v(x$d[1].charge_gate_$h) - v(vdd) - 0.5
+    meas tran t_charge_off when charge_drive=0 fall=last from=$&t_from to=$&t_to
+    let stack1_drive = v(x$d[1].t1_$h) - v(x$d[1].stack1_gate_$h) - 0.5
+    meas tran t_stack_on when stack1_drive=0 rise=last from=$&t_from to=$&t_to
+    let bottom_drive = v(x$d[1].charge_$h) - 0.35
+    meas tran t_bottom_off when bottom_drive=0 fall=last from=$&t_from to=$&t_to
+    let gap_upper = least(gap_upper, least(t_lift - t_charge_off, t_stack_on - t_charge_off))
+    let gap_bottom = least(gap_bottom, t_lift - t_bottom_off)
+
+    * charge-up of half h
+    meas tran t_bottom_on when bottom_drive=0 rise=1 td=9u
+    let t_from = t_bottom_on - 200n
+    let t_to = t_bottom_on + 100n
+    meas tran t_stack1_off when stack1_drive=0 fall=last from=$&t_from to=$&t_to
+    let stack2_drive = v(x$d[1].t2_$h) - v(x$d[1].stack2_gate_$h) - 0.5
+    meas tran t_stack2_off when stack2_drive=0 fall=last from=$&t_from to=$&t_to
+    meas tran t_lift_off when lift=0 rise=last from=$&t_from to=$&t_to
+    let gap_upper = least(gap_upper, least(t_bottom_on - t_stack1_off, t_bottom_on - t_stack2_off))
+    let gap_bottom = least(gap_bottom, t_bottom_on - t_lift_off)
+
+    * rectifier of half h: off before t3 falls below out
+    let rect_drive = v(out_$d) - v(x$d[1].t3_$o) - 0.5
+    let t3_drop = v(out_$d) - v(x$d[1].t3_$h) - 0.5
+    meas tran t_t3_drop when t3_drop=0 rise=1 td=9u
+    let t_from = t_t3_drop - 200n
+    let t_to = t_t3_drop + 100n
+    meas tran t_rect_off when rect_drive=0 fall=last from=$&t_from to=$&t_to
+    let gap_rect = least(gap_rect, t_t3_drop - t_rect_off)
+    let i = i + 1
+  end
+end
+let gap_upper_ns = gap_upper*1e9
+let gap_bottom_ns = gap_bottom*1e9
+let gap_rectifier_ns = gap_rect*1e9
+echo "gap_upper_ns = $&gap_upper_ns"
+echo "gap_bottom_ns = $&gap_bottom_ns"
+echo "gap_rectifier_ns = $&gap_rectifier_ns"
+
+*======================================================================
+* charge-switch drive
+*======================================================================
+* Gate-to-source voltage 10 ns before the charge switch turns off, at 10 uA
+* near 4.4 V (restart module, settled) and at 4.4 V held.
+foreach d restart load
+  let vgs_min = 10
+  let i = 1
+  while i le 2
+    set h = $halves[$&i]
+    let charge_drive = v(x$d[1].charge_gate_$h) - v(vdd) - 0.5
+    meas tran t_charge_off when charge_drive=0 fall=1 td=11u
+    let t_sample = t_charge_off - 10n
+    let vgs = v(x$d[1].charge_gate_$h) - v(x$d[1].t3_$h)
+    meas tran vgs_end find vgs at=$&t_sample
+    let vgs_min = least(vgs_min, vgs_end)
+    let i = i + 1
+  end
+  let charge_vgs_$d = vgs_min
+end
+echo "charge_vgs_10u_v = $&charge_vgs_restart"
+echo "charge_vgs_4v4_v = $&charge_vgs_load"
+
+*======================================================================
+* rectifier well
+*======================================================================
+let well_forward = -10
+foreach d load open restart
+  let i = 1
+  while i le 2
+    set h = $halves[$&i]
+    let well_forward = most(well_forward, vecmax(v(x$d[1].t3_$h) - v(x$d[1].well_$h)))
+    let well_forward = most(well_forward, vecmax(v(out_$d) - v(x$d[1].well_$h)))
+    let i = i + 1
+  end
+end
+echo "well_forward_max_v = $&well_forward"
+
+*======================================================================
+* load line
+*======================================================================
+meas tran vnl avg v(out_open) from=11u to=12u
+meas tran vnl_before avg v(out_open) from=10u to=11u
+meas tran iload avg i(vhold) from=8u to=12u
+meas tran ibucket avg i(vbucket) from=2u to=12u
+let vnl_drift_mv = (vnl - vnl_before)*1e3
+let load_4v4_ua = iload*1e6
+let req_kohm = (vnl - 4.4)/iload/1e3
+let cb_pf = ibucket*1e6
+let req_ratio = req_kohm*1e3/(3/(4e6*cb_pf*1e-12))
+echo "vnl_v = $&vnl"
+echo "vnl_drift_mv = $&vnl_drift_mv"
+echo "load_4v4_ua = $&load_4v4_ua"
+echo "req_kohm = $&req_kohm"
+echo "bucket_pf = $&cb_pf"
+echo "req_ratio = $&req_ratio"
+
+*======================================================================
+* restart
+*======================================================================
+meas tran restart_low min v(out_restart)
+meas tran restart_end avg v(out_restart) from=11.5u to=12u
+echo "restart_min_v = $&restart_low"
+echo "restart_end_v = $&restart_end"
+
+*======================================================================
+* gate oxide
+*======================================================================
+* Largest gate-to-source, gate-to-drain and gate-to-bulk voltage of every
+* device in the three modules, over the whole run.
+let oxide_limit_v = 3*vsup
+let g5_oxide = 0
+let lv_oxide = 0
+set g5_worst = none
+set lv_worst = none
+foreach d load open restart
+  foreach p v(x$d[1].charge_a)-v(x$d[1].b2_a) v(x$d[1].charge_a) v(x$d[1].charge_a)-v(x$d[1].b3_a)
++ v(x$d[1].charge_gate_a)-v(vdd) v(x$d[1].charge_gate_a)-v(x$d[1].t1_a) v(x$d[1].charge_gate_a)
++ v(x$d[1].charge_gate_a)-v(x$d[1].t2_a) v(x$d[1].charge_gate_a)-v(x$d[1].t3_a)
++ v(x$d[1].charge_a)-v(x$d[1].xdrvc_a.x) v(x$d[1].xdrvc_a.inb)-v(x$d[1].xdrvc_a.y)
++ v(x$d[1].xdrvc_a.inb) v(x$d[1].xdrvc_a.y)-v(x$d[1].xdrvc_a.x)
++ v(x$d[1].xdrvc_a.y)-v(x$d[1].t2_b) v(x$d[1].xdrvc_a.x)-v(x$d[1].t2_b)
++ v(x$d[1].xdrvc_a.x)-v(x$d[1].charge_gate_a) v(x$d[1].xdrvc_a.x)-v(vdd) v(x$d[1].xdrvc_a.x)
++ v(x$d[1].t2_b)-v(x$d[1].charge_gate_a) v(x$d[1].t2_b)-v(vdd)
++ v(x$d[1].stack1_gate_a)-v(x$d[1].b2_a) v(x$d[1].stack1_gate_a)-v(x$d[1].t1_a)
++ v(x$d[1].stack2_gate_a)-v(x$d[1].b3_a) v(x$d[1].stack2_gate_a)-v(x$d[1].t2_a)
++ v(x$d[1].nstack_a)-v(x$d[1].xdrv1_a.x) v(x$d[1].nstack_a)
++ v(x$d[1].xdrv1_a.inb)-v(x$d[1].xdrv1_a.y) v(x$d[1].xdrv1_a.inb)
++ v(x$d[1].xdrv1_a.y)-v(x$d[1].xdrv1_a.x) v(x$d[1].xdrv1_a.y)-v(x$d[1].t1_a)
++ v(x$d[1].xdrv1_a.x)-v(x$d[1].t1_a) v(x$d[1].xdrv1_a.x)-v(x$d[1].stack1_gate_a)
++ v(x$d[1].xdrv1_a.x) v(x$d[1].t1_a) v(x$d[1].nstack_a)-v(x$d[1].xdrv2_a.x)
++ v(x$d[1].xdrv2_a.inb)-v(x$d[1].xdrv2_a.y) v(x$d[1].xdrv2_a.inb)
++ v(x$d[1].xdrv2_a.y)-v(x$d[1].xdrv2_a.x) v(x$d[1].xdrv2_a.y)-v(x$d[1].t2_a)
++ v(x$d[1].xdrv2_a.x)-v(x$d[1].t2_a) v(x$d[1].xdrv2_a.x)-v(x$d[1].stack2_gate_a)
++ v(x$d[1].xdrv2_a.x)-v(vdd) v(x$d[1].xdrv2_a.x) v(x$d[1].t2_a)-v(vdd) v(x$d[1].t3_b)-v(out_$d)
++ v(x$d[1].t3_b)-v(x$d[1].t3_a) v(x$d[1].t3_b)-v(x$d[1].well_a) v(out_$d)-v(x$d[1].well_a)
++ v(out_$d)-v(x$d[1].t3_a) v(x$d[1].t3_a)-v(x$d[1].well_a) v(x$d[1].charge_b)-v(x$d[1].b2_b)
++ v(x$d[1].charge_b) v(x$d[1].charge_b)-v(x$d[1].b3_b) v(x$d[1].charge_gate_b)-v(vdd)
++ v(x$d[1].charge_gate_b)-v(x$d[1].t1_b) v(x$d[1].charge_gate_b)
++ v(x$d[1].charge_gate_b)-v(x$d[1].t2_b) v(x$d[1].charge_gate_b)-v(x$d[1].t3_b)
++ v(x$d[1].charge_b)-v(x$d[1].xdrvc_b.x) v(x$d[1].xdrvc_b.inb)-v(x$d[1].xdrvc_b.y)
++ v(x$d[1].xdrvc_b.inb) v(x$d[1].xdrvc_b.y)-v(x$d[1].xdrvc_b.x)
++ v(x$d[1].xdrvc_b.y)-v(x$d[1].t2_a) v(x$d[1].xdrvc_b.x)-v(x$d[1].t2_a)
++ v(x$d[1].xdrvc_b.x)-v(x$d[1].charge_gate_b) v(x$d[1].xdrvc_b.x)-v(vdd) v(x$d[1].xdrvc_b.x)
++ v(x$d[1].t2_a)-v(x$d[1].charge_gate_b) v(x$d[1].stack1_gate_b)-v(x$d[1].b2_b)
++ v(x$d[1].stack1_gate_b)-v(x$d[1].t1_b) v(x$d[1].stack2_gate_b)-v(x$d[1].b3_b)
++ v(x$d[1].stack2_gate_b)-v(x$d[1].t2_b) v(x$d[1].nstack_b)-v(x$d[1].xdrv1_b.x)
++ v(x$d[1].nstack_b) v(x$d[1].xdrv1_b.inb)-v(x$d[1].xdrv1_b.y) v(x$d[1].xdrv1_b.inb)
++ v(x$d[1].xdrv1_b.y)-v(x$d[1].xdrv1_b.x) v(x$d[1].xdrv1_b.y)-v(x$d[1].t1_b)
++ v(x$d[1].xdrv1_b.x)-v(x$d[1].t1_b) v(x$d[1].xdrv1_b.x)-v(x$d[1].stack1_gate_b)
++ v(x$d[1].xdrv1_b.x) v(x$d[1].t1_b) v(x$d[1].nstack_b)-v(x$d[1].xdrv2_b.x)
++ v(x$d[1].xdrv2_b.inb)-v(x$d[1].xdrv2_b.y) v(x$d[1].xdrv2_b.inb)
++ v(x$d[1].xdrv2_b.y)-v(x$d[1].xdrv2_b.x) v(x$d[1].xdrv2_b.y)-v(x$d[1].t2_b)
++ v(x$d[1].xdrv2_b.x)-v(x$d[1].t2_b) v(x$d[1].xdrv2_b.x)-v(x$d[1].stack2_gate_b)
++ v(x$d[1].xdrv2_b.x)-v(vdd) v(x$d[1].xdrv2_b.x) v(x$d[1].t3_a)-v(x$d[1].well_b)
++ v(out_$d)-v(x$d[1].well_b) v(x$d[1].t3_b)-v(x$d[1].well_b)
+    let ox = vecmax(abs($p))
+    if ox > g5_oxide
+      let g5_oxide = ox
+      set g5_worst = "$p"
+    end
+  end
+  foreach p v(ck)-v(x$d[1].xphase.ckb) v(ck)-v(vdd) v(ck) v(x$d[1].xphase.ckb)-v(x$d[1].xphase.n1s)
++ v(x$d[1].xphase.ckb)-v(vdd) v(x$d[1].charge_b)-v(x$d[1].xphase.n1)
++ v(x$d[1].charge_b)-v(x$d[1].xphase.n1s) v(x$d[1].charge_b)-v(vdd)
++ v(x$d[1].xphase.ckb)-v(x$d[1].xphase.n1) v(x$d[1].xphase.ckb) v(x$d[1].charge_b)
++ v(ck)-v(x$d[1].xphase.n2s) v(x$d[1].charge_a)-v(x$d[1].xphase.n2)
++ v(x$d[1].charge_a)-v(x$d[1].xphase.n2s) v(x$d[1].charge_a)-v(vdd) v(ck)-v(x$d[1].xphase.n2)
++ v(x$d[1].charge_a) v(x$d[1].xphase.n1)-v(x$d[1].xphase.e11) v(x$d[1].xphase.n1)-v(vdd)
++ v(x$d[1].xphase.n1) v(x$d[1].xphase.e11)-v(x$d[1].xphase.e12) v(x$d[1].xphase.e11)-v(vdd)
++ v(x$d[1].xphase.e11) v(x$d[1].xphase.e12)-v(x$d[1].nstack_b) v(x$d[1].xphase.e12)-v(vdd)
++ v(x$d[1].xphase.e12) v(x$d[1].xphase.e12)-v(x$d[1].xphase.d11)
++ v(x$d[1].xphase.d11)-v(x$d[1].xphase.d12) v(x$d[1].xphase.d11)-v(vdd) v(x$d[1].xphase.d11)
++ v(x$d[1].xphase.d12)-v(x$d[1].xphase.d13) v(x$d[1].xphase.d12)-v(vdd) v(x$d[1].xphase.d12)
++ v(x$d[1].xphase.d13)-v(x$d[1].charge_a) v(x$d[1].xphase.d13)-v(vdd) v(x$d[1].xphase.d13)
++ v(x$d[1].xphase.n2)-v(x$d[1].xphase.e21) v(x$d[1].xphase.n2)-v(vdd) v(x$d[1].xphase.n2)
++ v(x$d[1].xphase.e21)-v(x$d[1].xphase.e22) v(x$d[1].xphase.e21)-v(vdd) v(x$d[1].xphase.e21)
++ v(x$d[1].xphase.e22)-v(x$d[1].nstack_a) v(x$d[1].xphase.e22)-v(vdd) v(x$d[1].xphase.e22)
++ v(x$d[1].xphase.e22)-v(x$d[1].xphase.d21) v(x$d[1].xphase.d21)-v(x$d[1].xphase.d22)
++ v(x$d[1].xphase.d21)-v(vdd) v(x$d[1].xphase.d21) v(x$d[1].xphase.d22)-v(x$d[1].xphase.d23)
++ v(x$d[1].xphase.d22)-v(vdd) v(x$d[1].xphase.d22) v(x$d[1].xphase.d23)-v(x$d[1].charge_b)
++ v(x$d[1].xphase.d23)-v(vdd) v(x$d[1].xphase.d23) v(x$d[1].charge_a)-v(x$d[1].b1_a)
++ v(x$d[1].nstack_a)-v(x$d[1].b1_a) v(x$d[1].nstack_a)-v(vdd)
++ v(x$d[1].charge_a)-v(x$d[1].xdrvc_a.inb) v(x$d[1].nstack_a)-v(x$d[1].xdrv1_a.inb)
++ v(x$d[1].nstack_a) v(x$d[1].nstack_a)-v(x$d[1].xdrv2_a.inb) v(x$d[1].charge_b)-v(x$d[1].b1_b)
++ v(x$d[1].nstack_b)-v(x$d[1].b1_b) v(x$d[1].nstack_b)-v(vdd)
++ v(x$d[1].charge_b)-v(x$d[1].xdrvc_b.inb) v(x$d[1].nstack_b)-v(x$d[1].xdrv1_b.inb)
++ v(x$d[1].nstack_b) v(x$d[1].nstack_b)-v(x$d[1].xdrv2_b.inb)
+    let ox = vecmax(abs($p))
+    if ox > lv_oxide
+      let lv_oxide = ox
+      set lv_worst = "$p"
+    end
+  end
+end
+echo "g5_oxide_max_v = $&g5_oxide"
+echo "lv_oxide_max_v = $&lv_oxide"
+echo "oxide_limit_v = $&oxide_limit_v"
+echo "* worst g5 oxide $g5_worst"
+echo "* worst 1.8 V oxide $lv_worst"
+.endc
+.end

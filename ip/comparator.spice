@@ -1,0 +1,2 @@
+.subckt comparator vdd vss inp inn pbias out
+.ends comparator
