@@ -2,44 +2,67 @@
 *----------------------------------------------------------------------
 
 *======================================================================
-* supply and clock
+* supplies and clocks
 *======================================================================
-vsup vdd 0 {vdd}
+* Each module has its own supply and clock inverter, so that the checks
+* below can loop over them by name.
+vsup_load    vdd_load    0 {vdd}
+vsup_restart vdd_restart 0 {vdd}
+vsup_open    vdd_open    0 pwl(0 0 1u {vdd})
 
-* 2 MHz through a kit inverter for real edges
+* 2 MHz through kit inverters for real edges
 vclk clkin 0 pulse(0 {vdd} 0 2n 2n 248n 500n)
-xclkp ck clkin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xclkn ck clkin 0   0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclkp_load    ck_load    clkin vdd_load    vdd_load    sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclkn_load    ck_load    clkin 0           0           sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclkp_restart ck_restart clkin vdd_restart vdd_restart sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclkn_restart ck_restart clkin 0           0           sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclkp_open    ck_open    clkin vdd_open    vdd_open    sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclkn_open    ck_open    clkin 0           0           sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 *======================================================================
 * modules
 *======================================================================
 
 * out held at 4.4 V
-xload vdd 0 ck out_load pump_module
+xload vdd_load 0 ck_load out_load pump_module
 cload out_load 0 2n
 rhold out_load hold 100
 vhold hold 0 4.4
 
-* no load, every node starts at 0 V
-xopen vdd 0 ck out_open pump_module
-copen out_open 0 20p
-
 * restart after a pause: out preset, buckets and drivers discharged, 10 uA load
-xrestart vdd 0 ck out_restart pump_module
+xrestart vdd_restart 0 ck_restart out_restart pump_module
 crestart out_restart 0 2n
 rrestart out_restart 0 440k
 
+* no load, from every node at 0 V
+xopen vdd_open 0 ck_open out_open pump_module
+copen out_open 0 20p
+
 * one bucket on a 1 V/us ramp, to read Cb at the corner
-vramp ramp 0 pwl(0 0 12u 12)
+vramp ramp 0 pwl(0 0 10u 10)
 xbucket ramp bucket sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8
 vbucket bucket 0 0
 
-* Wells start at out, where the well switches hold them during a pause.
+*======================================================================
+* initial state
+*======================================================================
+* out at 4.4 V, and the wells with it, where the well switches hold them
+* during a pause
 .ic v(out_load)=4.4 v(xload.well_a)=4.4 v(xload.well_b)=4.4
 .ic v(out_restart)=4.4 v(xrestart.well_a)=4.4 v(xrestart.well_b)=4.4
 
-.tran 5n 12u uic
+* restart: buckets, driver rails and driver outputs discharged
+.ic v(xrestart.t1_a)=0 v(xrestart.t2_a)=0 v(xrestart.t3_a)=0
+.ic v(xrestart.b1_a)=0 v(xrestart.b2_a)=0 v(xrestart.b3_a)=0
+.ic v(xrestart.t1_b)=0 v(xrestart.t2_b)=0 v(xrestart.t3_b)=0
+.ic v(xrestart.b1_b)=0 v(xrestart.b2_b)=0 v(xrestart.b3_b)=0
+.ic v(xrestart.charge_gate_a)=0 v(xrestart.stack1_gate_a)=0 v(xrestart.stack2_gate_a)=0
+.ic v(xrestart.charge_gate_b)=0 v(xrestart.stack1_gate_b)=0 v(xrestart.stack2_gate_b)=0
+
+* Gear integration, because trapezoidal ringing after the driver edges
+* inflates the oxide maxima below by a few hundred millivolts.
+.options method=gear
+.tran 5n 10u
 
 * nodes of the three modules, all used by the oxide check
 .save v(out_load) v(out_open) v(out_restart) v(xload.b1_a) v(xload.b1_b) v(xload.b2_a)
@@ -83,11 +106,12 @@ vbucket bucket 0 0
 + v(xrestart.xphase.d23) v(xrestart.xphase.e11) v(xrestart.xphase.e12) v(xrestart.xphase.e21)
 + v(xrestart.xphase.e22) v(xrestart.xphase.n1) v(xrestart.xphase.n1s) v(xrestart.xphase.n2)
 + v(xrestart.xphase.n2s)
-.save v(vdd) v(ck) i(vhold) i(vbucket)
+.save v(vdd_load) v(vdd_restart) v(vdd_open) v(ck_load) v(ck_restart) v(ck_open)
+.save i(vhold) i(vbucket)
 
 .control
 run
-let vsup = mean(v(vdd))
+let vsup = vecmax(v(vdd_load))
 define least(a, b) (a + b - abs(a - b))/2
 define most(a, b) (a + b + abs(a - b))/2
 set halves = ( a b )
@@ -108,11 +132,11 @@ foreach d load open
     set o = $others[$&i]
 
     * stack-up of half h
-    let lift = v(x$d[1].nstack_$h) - v(vdd) + 0.35
-    meas tran t_lift when lift=0 fall=1 td=9u
+    let lift = v(x$d[1].nstack_$h) - v(vdd_$d) + 0.35
+    meas tran t_lift when lift=0 fall=1 td=7u
     let t_from = t_lift - 200n
     let t_to = t_lift + 100n
-    let charge_drive = v(x$d[1].charge_gate_$h) - v(vdd) - 0.5
+    let charge_drive = v(x$d[1].charge_gate_$h) - v(vdd_$d) - 0.5
     meas tran t_charge_off when charge_drive=0 fall=last from=$&t_from to=$&t_to
     let stack1_drive = v(x$d[1].t1_$h) - v(x$d[1].stack1_gate_$h) - 0.5
     meas tran t_stack_on when stack1_drive=0 rise=last from=$&t_from to=$&t_to
@@ -122,7 +146,7 @@ foreach d load open
     let gap_bottom = least(gap_bottom, t_lift - t_bottom_off)
 
     * charge-up of half h
-    meas tran t_bottom_on when bottom_drive=0 rise=1 td=9u
+    meas tran t_bottom_on when bottom_drive=0 rise=1 td=7u
     let t_from = t_bottom_on - 200n
     let t_to = t_bottom_on + 100n
     meas tran t_stack1_off when stack1_drive=0 fall=last from=$&t_from to=$&t_to
@@ -135,7 +159,7 @@ foreach d load open
     * rectifier of half h: off before t3 falls below out
     let rect_drive = v(out_$d) - v(x$d[1].t3_$o) - 0.5
     let t3_drop = v(out_$d) - v(x$d[1].t3_$h) - 0.5
-    meas tran t_t3_drop when t3_drop=0 rise=1 td=9u
+    meas tran t_t3_drop when t3_drop=0 rise=1 td=7u
     let t_from = t_t3_drop - 200n
     let t_to = t_t3_drop + 100n
     meas tran t_rect_off when rect_drive=0 fall=last from=$&t_from to=$&t_to
@@ -160,8 +184,8 @@ foreach d restart load
   let i = 1
   while i le 2
     set h = $halves[$&i]
-    let charge_drive = v(x$d[1].charge_gate_$h) - v(vdd) - 0.5
-    meas tran t_charge_off when charge_drive=0 fall=1 td=11u
+    let charge_drive = v(x$d[1].charge_gate_$h) - v(vdd_$d) - 0.5
+    meas tran t_charge_off when charge_drive=0 fall=1 td=9u
     let t_sample = t_charge_off - 10n
     let vgs = v(x$d[1].charge_gate_$h) - v(x$d[1].t3_$h)
     meas tran vgs_end find vgs at=$&t_sample
@@ -191,10 +215,10 @@ echo "well_forward_max_v = $&well_forward"
 *======================================================================
 * load line
 *======================================================================
-meas tran vnl avg v(out_open) from=11u to=12u
-meas tran vnl_before avg v(out_open) from=10u to=11u
-meas tran iload avg i(vhold) from=8u to=12u
-meas tran ibucket avg i(vbucket) from=2u to=12u
+meas tran vnl avg v(out_open) from=9u to=10u
+meas tran vnl_before avg v(out_open) from=8u to=9u
+meas tran iload avg i(vhold) from=6u to=10u
+meas tran ibucket avg i(vbucket) from=2u to=10u
 let vnl_drift_mv = (vnl - vnl_before)*1e3
 let load_4v4_ua = iload*1e6
 let req_kohm = (vnl - 4.4)/iload/1e3
@@ -211,7 +235,7 @@ echo "req_ratio = $&req_ratio"
 * restart
 *======================================================================
 meas tran restart_low min v(out_restart)
-meas tran restart_end avg v(out_restart) from=11.5u to=12u
+meas tran restart_end avg v(out_restart) from=9.5u to=10u
 echo "restart_min_v = $&restart_low"
 echo "restart_end_v = $&restart_end"
 
@@ -227,75 +251,80 @@ set g5_worst = none
 set lv_worst = none
 foreach d load open restart
   foreach p v(x$d[1].charge_a)-v(x$d[1].b2_a) v(x$d[1].charge_a) v(x$d[1].charge_a)-v(x$d[1].b3_a)
-+ v(x$d[1].charge_gate_a)-v(vdd) v(x$d[1].charge_gate_a)-v(x$d[1].t1_a) v(x$d[1].charge_gate_a)
-+ v(x$d[1].charge_gate_a)-v(x$d[1].t2_a) v(x$d[1].charge_gate_a)-v(x$d[1].t3_a)
-+ v(x$d[1].charge_a)-v(x$d[1].xdrvc_a.x) v(x$d[1].xdrvc_a.inb)-v(x$d[1].xdrvc_a.y)
-+ v(x$d[1].xdrvc_a.inb) v(x$d[1].xdrvc_a.y)-v(x$d[1].xdrvc_a.x)
-+ v(x$d[1].xdrvc_a.y)-v(x$d[1].t2_b) v(x$d[1].xdrvc_a.x)-v(x$d[1].t2_b)
-+ v(x$d[1].xdrvc_a.x)-v(x$d[1].charge_gate_a) v(x$d[1].xdrvc_a.x)-v(vdd) v(x$d[1].xdrvc_a.x)
-+ v(x$d[1].t2_b)-v(x$d[1].charge_gate_a) v(x$d[1].t2_b)-v(vdd)
++ v(x$d[1].charge_gate_a)-v(vdd_$d) v(x$d[1].charge_gate_a)-v(x$d[1].t1_a)
++ v(x$d[1].charge_gate_a) v(x$d[1].charge_gate_a)-v(x$d[1].t2_a)
++ v(x$d[1].charge_gate_a)-v(x$d[1].t3_a) v(x$d[1].charge_a)-v(x$d[1].xdrvc_a.x)
++ v(x$d[1].xdrvc_a.inb)-v(x$d[1].xdrvc_a.y) v(x$d[1].xdrvc_a.inb)
++ v(x$d[1].xdrvc_a.y)-v(x$d[1].xdrvc_a.x) v(x$d[1].xdrvc_a.y)-v(x$d[1].t2_b)
++ v(x$d[1].xdrvc_a.x)-v(x$d[1].t2_b) v(x$d[1].xdrvc_a.y) v(x$d[1].xdrvc_a.x)
++ v(x$d[1].xdrvc_a.x)-v(x$d[1].charge_gate_a) v(x$d[1].xdrvc_a.x)-v(vdd_$d)
++ v(x$d[1].xdrvc_a.y)-v(x$d[1].charge_gate_a) v(x$d[1].xdrvc_a.y)-v(vdd_$d)
 + v(x$d[1].stack1_gate_a)-v(x$d[1].b2_a) v(x$d[1].stack1_gate_a)-v(x$d[1].t1_a)
 + v(x$d[1].stack2_gate_a)-v(x$d[1].b3_a) v(x$d[1].stack2_gate_a)-v(x$d[1].t2_a)
 + v(x$d[1].nstack_a)-v(x$d[1].xdrv1_a.x) v(x$d[1].nstack_a)
 + v(x$d[1].xdrv1_a.inb)-v(x$d[1].xdrv1_a.y) v(x$d[1].xdrv1_a.inb)
 + v(x$d[1].xdrv1_a.y)-v(x$d[1].xdrv1_a.x) v(x$d[1].xdrv1_a.y)-v(x$d[1].t1_a)
-+ v(x$d[1].xdrv1_a.x)-v(x$d[1].t1_a) v(x$d[1].xdrv1_a.x)-v(x$d[1].stack1_gate_a)
-+ v(x$d[1].xdrv1_a.x) v(x$d[1].t1_a) v(x$d[1].nstack_a)-v(x$d[1].xdrv2_a.x)
-+ v(x$d[1].xdrv2_a.inb)-v(x$d[1].xdrv2_a.y) v(x$d[1].xdrv2_a.inb)
-+ v(x$d[1].xdrv2_a.y)-v(x$d[1].xdrv2_a.x) v(x$d[1].xdrv2_a.y)-v(x$d[1].t2_a)
-+ v(x$d[1].xdrv2_a.x)-v(x$d[1].t2_a) v(x$d[1].xdrv2_a.x)-v(x$d[1].stack2_gate_a)
-+ v(x$d[1].xdrv2_a.x)-v(vdd) v(x$d[1].xdrv2_a.x) v(x$d[1].t2_a)-v(vdd) v(x$d[1].t3_b)-v(out_$d)
-+ v(x$d[1].t3_b)-v(x$d[1].t3_a) v(x$d[1].t3_b)-v(x$d[1].well_a) v(out_$d)-v(x$d[1].well_a)
-+ v(out_$d)-v(x$d[1].t3_a) v(x$d[1].t3_a)-v(x$d[1].well_a) v(x$d[1].charge_b)-v(x$d[1].b2_b)
-+ v(x$d[1].charge_b) v(x$d[1].charge_b)-v(x$d[1].b3_b) v(x$d[1].charge_gate_b)-v(vdd)
-+ v(x$d[1].charge_gate_b)-v(x$d[1].t1_b) v(x$d[1].charge_gate_b)
-+ v(x$d[1].charge_gate_b)-v(x$d[1].t2_b) v(x$d[1].charge_gate_b)-v(x$d[1].t3_b)
-+ v(x$d[1].charge_b)-v(x$d[1].xdrvc_b.x) v(x$d[1].xdrvc_b.inb)-v(x$d[1].xdrvc_b.y)
-+ v(x$d[1].xdrvc_b.inb) v(x$d[1].xdrvc_b.y)-v(x$d[1].xdrvc_b.x)
-+ v(x$d[1].xdrvc_b.y)-v(x$d[1].t2_a) v(x$d[1].xdrvc_b.x)-v(x$d[1].t2_a)
-+ v(x$d[1].xdrvc_b.x)-v(x$d[1].charge_gate_b) v(x$d[1].xdrvc_b.x)-v(vdd) v(x$d[1].xdrvc_b.x)
-+ v(x$d[1].t2_a)-v(x$d[1].charge_gate_b) v(x$d[1].stack1_gate_b)-v(x$d[1].b2_b)
-+ v(x$d[1].stack1_gate_b)-v(x$d[1].t1_b) v(x$d[1].stack2_gate_b)-v(x$d[1].b3_b)
-+ v(x$d[1].stack2_gate_b)-v(x$d[1].t2_b) v(x$d[1].nstack_b)-v(x$d[1].xdrv1_b.x)
-+ v(x$d[1].nstack_b) v(x$d[1].xdrv1_b.inb)-v(x$d[1].xdrv1_b.y) v(x$d[1].xdrv1_b.inb)
++ v(x$d[1].xdrv1_a.x)-v(x$d[1].t1_a) v(x$d[1].xdrv1_a.y) v(x$d[1].xdrv1_a.x)
++ v(x$d[1].xdrv1_a.x)-v(x$d[1].stack1_gate_a) v(x$d[1].xdrv1_a.y)-v(x$d[1].stack1_gate_a)
++ v(x$d[1].nstack_a)-v(x$d[1].xdrv2_a.x) v(x$d[1].xdrv2_a.inb)-v(x$d[1].xdrv2_a.y)
++ v(x$d[1].xdrv2_a.inb) v(x$d[1].xdrv2_a.y)-v(x$d[1].xdrv2_a.x)
++ v(x$d[1].xdrv2_a.y)-v(x$d[1].t2_a) v(x$d[1].xdrv2_a.x)-v(x$d[1].t2_a) v(x$d[1].xdrv2_a.y)
++ v(x$d[1].xdrv2_a.x) v(x$d[1].xdrv2_a.x)-v(x$d[1].stack2_gate_a) v(x$d[1].xdrv2_a.x)-v(vdd_$d)
++ v(x$d[1].xdrv2_a.y)-v(x$d[1].stack2_gate_a) v(x$d[1].xdrv2_a.y)-v(vdd_$d)
++ v(x$d[1].t3_b)-v(out_$d) v(x$d[1].t3_b)-v(x$d[1].t3_a) v(x$d[1].t3_b)-v(x$d[1].well_a)
++ v(out_$d)-v(x$d[1].well_a) v(out_$d)-v(x$d[1].t3_a) v(x$d[1].t3_a)-v(x$d[1].well_a)
++ v(x$d[1].charge_b)-v(x$d[1].b2_b) v(x$d[1].charge_b) v(x$d[1].charge_b)-v(x$d[1].b3_b)
++ v(x$d[1].charge_gate_b)-v(vdd_$d) v(x$d[1].charge_gate_b)-v(x$d[1].t1_b)
++ v(x$d[1].charge_gate_b) v(x$d[1].charge_gate_b)-v(x$d[1].t2_b)
++ v(x$d[1].charge_gate_b)-v(x$d[1].t3_b) v(x$d[1].charge_b)-v(x$d[1].xdrvc_b.x)
++ v(x$d[1].xdrvc_b.inb)-v(x$d[1].xdrvc_b.y) v(x$d[1].xdrvc_b.inb)
++ v(x$d[1].xdrvc_b.y)-v(x$d[1].xdrvc_b.x) v(x$d[1].xdrvc_b.y)-v(x$d[1].t2_a)
++ v(x$d[1].xdrvc_b.x)-v(x$d[1].t2_a) v(x$d[1].xdrvc_b.y) v(x$d[1].xdrvc_b.x)
++ v(x$d[1].xdrvc_b.x)-v(x$d[1].charge_gate_b) v(x$d[1].xdrvc_b.x)-v(vdd_$d)
++ v(x$d[1].xdrvc_b.y)-v(x$d[1].charge_gate_b) v(x$d[1].xdrvc_b.y)-v(vdd_$d)
++ v(x$d[1].stack1_gate_b)-v(x$d[1].b2_b) v(x$d[1].stack1_gate_b)-v(x$d[1].t1_b)
++ v(x$d[1].stack2_gate_b)-v(x$d[1].b3_b) v(x$d[1].stack2_gate_b)-v(x$d[1].t2_b)
++ v(x$d[1].nstack_b)-v(x$d[1].xdrv1_b.x) v(x$d[1].nstack_b)
++ v(x$d[1].xdrv1_b.inb)-v(x$d[1].xdrv1_b.y) v(x$d[1].xdrv1_b.inb)
 + v(x$d[1].xdrv1_b.y)-v(x$d[1].xdrv1_b.x) v(x$d[1].xdrv1_b.y)-v(x$d[1].t1_b)
-+ v(x$d[1].xdrv1_b.x)-v(x$d[1].t1_b) v(x$d[1].xdrv1_b.x)-v(x$d[1].stack1_gate_b)
-+ v(x$d[1].xdrv1_b.x) v(x$d[1].t1_b) v(x$d[1].nstack_b)-v(x$d[1].xdrv2_b.x)
-+ v(x$d[1].xdrv2_b.inb)-v(x$d[1].xdrv2_b.y) v(x$d[1].xdrv2_b.inb)
-+ v(x$d[1].xdrv2_b.y)-v(x$d[1].xdrv2_b.x) v(x$d[1].xdrv2_b.y)-v(x$d[1].t2_b)
-+ v(x$d[1].xdrv2_b.x)-v(x$d[1].t2_b) v(x$d[1].xdrv2_b.x)-v(x$d[1].stack2_gate_b)
-+ v(x$d[1].xdrv2_b.x)-v(vdd) v(x$d[1].xdrv2_b.x) v(x$d[1].t3_a)-v(x$d[1].well_b)
-+ v(out_$d)-v(x$d[1].well_b) v(x$d[1].t3_b)-v(x$d[1].well_b)
++ v(x$d[1].xdrv1_b.x)-v(x$d[1].t1_b) v(x$d[1].xdrv1_b.y) v(x$d[1].xdrv1_b.x)
++ v(x$d[1].xdrv1_b.x)-v(x$d[1].stack1_gate_b) v(x$d[1].xdrv1_b.y)-v(x$d[1].stack1_gate_b)
++ v(x$d[1].nstack_b)-v(x$d[1].xdrv2_b.x) v(x$d[1].xdrv2_b.inb)-v(x$d[1].xdrv2_b.y)
++ v(x$d[1].xdrv2_b.inb) v(x$d[1].xdrv2_b.y)-v(x$d[1].xdrv2_b.x)
++ v(x$d[1].xdrv2_b.y)-v(x$d[1].t2_b) v(x$d[1].xdrv2_b.x)-v(x$d[1].t2_b) v(x$d[1].xdrv2_b.y)
++ v(x$d[1].xdrv2_b.x) v(x$d[1].xdrv2_b.x)-v(x$d[1].stack2_gate_b) v(x$d[1].xdrv2_b.x)-v(vdd_$d)
++ v(x$d[1].xdrv2_b.y)-v(x$d[1].stack2_gate_b) v(x$d[1].xdrv2_b.y)-v(vdd_$d)
++ v(x$d[1].t3_a)-v(x$d[1].well_b) v(out_$d)-v(x$d[1].well_b) v(x$d[1].t3_b)-v(x$d[1].well_b)
     let ox = vecmax(abs($p))
     if ox > g5_oxide
       let g5_oxide = ox
       set g5_worst = "$p"
     end
   end
-  foreach p v(ck)-v(x$d[1].xphase.ckb) v(ck)-v(vdd) v(ck) v(x$d[1].xphase.ckb)-v(x$d[1].xphase.n1s)
-+ v(x$d[1].xphase.ckb)-v(vdd) v(x$d[1].charge_b)-v(x$d[1].xphase.n1)
-+ v(x$d[1].charge_b)-v(x$d[1].xphase.n1s) v(x$d[1].charge_b)-v(vdd)
-+ v(x$d[1].xphase.ckb)-v(x$d[1].xphase.n1) v(x$d[1].xphase.ckb) v(x$d[1].charge_b)
-+ v(ck)-v(x$d[1].xphase.n2s) v(x$d[1].charge_a)-v(x$d[1].xphase.n2)
-+ v(x$d[1].charge_a)-v(x$d[1].xphase.n2s) v(x$d[1].charge_a)-v(vdd) v(ck)-v(x$d[1].xphase.n2)
-+ v(x$d[1].charge_a) v(x$d[1].xphase.n1)-v(x$d[1].xphase.e11) v(x$d[1].xphase.n1)-v(vdd)
-+ v(x$d[1].xphase.n1) v(x$d[1].xphase.e11)-v(x$d[1].xphase.e12) v(x$d[1].xphase.e11)-v(vdd)
-+ v(x$d[1].xphase.e11) v(x$d[1].xphase.e12)-v(x$d[1].nstack_b) v(x$d[1].xphase.e12)-v(vdd)
-+ v(x$d[1].xphase.e12) v(x$d[1].xphase.e12)-v(x$d[1].xphase.d11)
-+ v(x$d[1].xphase.d11)-v(x$d[1].xphase.d12) v(x$d[1].xphase.d11)-v(vdd) v(x$d[1].xphase.d11)
-+ v(x$d[1].xphase.d12)-v(x$d[1].xphase.d13) v(x$d[1].xphase.d12)-v(vdd) v(x$d[1].xphase.d12)
-+ v(x$d[1].xphase.d13)-v(x$d[1].charge_a) v(x$d[1].xphase.d13)-v(vdd) v(x$d[1].xphase.d13)
-+ v(x$d[1].xphase.n2)-v(x$d[1].xphase.e21) v(x$d[1].xphase.n2)-v(vdd) v(x$d[1].xphase.n2)
-+ v(x$d[1].xphase.e21)-v(x$d[1].xphase.e22) v(x$d[1].xphase.e21)-v(vdd) v(x$d[1].xphase.e21)
-+ v(x$d[1].xphase.e22)-v(x$d[1].nstack_a) v(x$d[1].xphase.e22)-v(vdd) v(x$d[1].xphase.e22)
+  foreach p v(ck_$d)-v(x$d[1].xphase.ckb) v(ck_$d)-v(vdd_$d) v(ck_$d)
++ v(x$d[1].xphase.ckb)-v(x$d[1].xphase.n1s) v(x$d[1].xphase.ckb)-v(vdd_$d)
++ v(x$d[1].charge_b)-v(x$d[1].xphase.n1) v(x$d[1].charge_b)-v(x$d[1].xphase.n1s)
++ v(x$d[1].charge_b)-v(vdd_$d) v(x$d[1].xphase.ckb)-v(x$d[1].xphase.n1) v(x$d[1].xphase.ckb)
++ v(x$d[1].charge_b) v(ck_$d)-v(x$d[1].xphase.n2s) v(x$d[1].charge_a)-v(x$d[1].xphase.n2)
++ v(x$d[1].charge_a)-v(x$d[1].xphase.n2s) v(x$d[1].charge_a)-v(vdd_$d)
++ v(ck_$d)-v(x$d[1].xphase.n2) v(x$d[1].charge_a) v(x$d[1].xphase.n1)-v(x$d[1].xphase.e11)
++ v(x$d[1].xphase.n1)-v(vdd_$d) v(x$d[1].xphase.n1) v(x$d[1].xphase.e11)-v(x$d[1].xphase.e12)
++ v(x$d[1].xphase.e11)-v(vdd_$d) v(x$d[1].xphase.e11) v(x$d[1].xphase.e12)-v(x$d[1].nstack_b)
++ v(x$d[1].xphase.e12)-v(vdd_$d) v(x$d[1].xphase.e12) v(x$d[1].xphase.e12)-v(x$d[1].xphase.d11)
++ v(x$d[1].xphase.d11)-v(x$d[1].xphase.d12) v(x$d[1].xphase.d11)-v(vdd_$d) v(x$d[1].xphase.d11)
++ v(x$d[1].xphase.d12)-v(x$d[1].xphase.d13) v(x$d[1].xphase.d12)-v(vdd_$d) v(x$d[1].xphase.d12)
++ v(x$d[1].xphase.d13)-v(x$d[1].charge_a) v(x$d[1].xphase.d13)-v(vdd_$d) v(x$d[1].xphase.d13)
++ v(x$d[1].xphase.n2)-v(x$d[1].xphase.e21) v(x$d[1].xphase.n2)-v(vdd_$d) v(x$d[1].xphase.n2)
++ v(x$d[1].xphase.e21)-v(x$d[1].xphase.e22) v(x$d[1].xphase.e21)-v(vdd_$d) v(x$d[1].xphase.e21)
++ v(x$d[1].xphase.e22)-v(x$d[1].nstack_a) v(x$d[1].xphase.e22)-v(vdd_$d) v(x$d[1].xphase.e22)
 + v(x$d[1].xphase.e22)-v(x$d[1].xphase.d21) v(x$d[1].xphase.d21)-v(x$d[1].xphase.d22)
-+ v(x$d[1].xphase.d21)-v(vdd) v(x$d[1].xphase.d21) v(x$d[1].xphase.d22)-v(x$d[1].xphase.d23)
-+ v(x$d[1].xphase.d22)-v(vdd) v(x$d[1].xphase.d22) v(x$d[1].xphase.d23)-v(x$d[1].charge_b)
-+ v(x$d[1].xphase.d23)-v(vdd) v(x$d[1].xphase.d23) v(x$d[1].charge_a)-v(x$d[1].b1_a)
-+ v(x$d[1].nstack_a)-v(x$d[1].b1_a) v(x$d[1].nstack_a)-v(vdd)
++ v(x$d[1].xphase.d21)-v(vdd_$d) v(x$d[1].xphase.d21) v(x$d[1].xphase.d22)-v(x$d[1].xphase.d23)
++ v(x$d[1].xphase.d22)-v(vdd_$d) v(x$d[1].xphase.d22) v(x$d[1].xphase.d23)-v(x$d[1].charge_b)
++ v(x$d[1].xphase.d23)-v(vdd_$d) v(x$d[1].xphase.d23) v(x$d[1].charge_a)-v(x$d[1].b1_a)
++ v(x$d[1].nstack_a)-v(x$d[1].b1_a) v(x$d[1].nstack_a)-v(vdd_$d)
 + v(x$d[1].charge_a)-v(x$d[1].xdrvc_a.inb) v(x$d[1].nstack_a)-v(x$d[1].xdrv1_a.inb)
 + v(x$d[1].nstack_a) v(x$d[1].nstack_a)-v(x$d[1].xdrv2_a.inb) v(x$d[1].charge_b)-v(x$d[1].b1_b)
-+ v(x$d[1].nstack_b)-v(x$d[1].b1_b) v(x$d[1].nstack_b)-v(vdd)
++ v(x$d[1].nstack_b)-v(x$d[1].b1_b) v(x$d[1].nstack_b)-v(vdd_$d)
 + v(x$d[1].charge_b)-v(x$d[1].xdrvc_b.inb) v(x$d[1].nstack_b)-v(x$d[1].xdrv1_b.inb)
 + v(x$d[1].nstack_b) v(x$d[1].nstack_b)-v(x$d[1].xdrv2_b.inb)
     let ox = vecmax(abs($p))

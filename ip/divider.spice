@@ -72,8 +72,8 @@ xm13 mhi sel2  tap vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 * MIM must never see more than 5 V. Their common plate sits on the string
 * midpoint st2, which holds it at about out/2 in DC instead of leaving it
 * floating.
-xcs1 out st2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xcs2 st2 tap sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xcs1 out st2 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcs2 st2 tap sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * wire load
 ctap tap vss 10f
 

@@ -3,7 +3,7 @@
 *----------------------------------------------------------------------
 .subckt phasegen vdd vss ck p1 p1b p2 p2b
 
-* clock inverter
+* clock inverter, minimum size
 xckp ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xckn ckb ck vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -11,6 +11,8 @@ xckn ckb ck vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 * cross-coupled NOR pair
 *======================================================================
 * n1 = nor(ckb, p2) is phase 1, n2 = nor(ck, p1) is phase 2
+* feedback is taken from p1 and p2, the last outputs, so the gap covers both
+* chains; series PMOS at 1 um to balance the edges
 xn1pa n1s ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn1pb n1  p2  n1s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn1na n1  ckb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -24,27 +26,32 @@ xn2nb n2  p1  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 *======================================================================
 * phase 1 chain
 *======================================================================
-* The gap delay (e11, e12) covers the lsdrv delay of the upper switches.
-* The charge delay (d11, d12) makes p1 rise after p1b has fallen, so the
-* other half is stacked before this half starts to charge.
+* The gap delay must exceed the lsdrv delay of the upper switches (4 ns at
+* ss), and the charge delay lets the other half stack before this half
+* charges, so the rectifiers never conduct backwards.
 
-* gap delay, long channels
+* gap delay, 3 um inverter into 98 fF, about 12 to 21 ns with the NOR
+* The MIM load holds the Miller kick on e11 below 0.1 V. A bare
+* long-channel inverter overshot the rails by 0.4 V.
 xe11p e11 n1  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xe11n e11 n1  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xe12p e12 e11 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xe12n e12 e11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xe11c e11 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* 1 um channels limit the crowbar current on the slow ramp
+xe12p e12 e11 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xe12n e12 e11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* p1b buffer
+* p1b buffer, one bottom PMOS gate and two lsdrv inputs
 xb1bp p1b e12 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xb1bn p1b e12 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* charge delay, long channels
+* charge delay, 3 um inverter into 50 fF, about 6 to 10 ns
 xd11p d11 e12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xd11n d11 e12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd12p d12 d11 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd12n d12 d11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd11c d11 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xd12p d12 d11 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd12n d12 d11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* p1 tapered buffer
+* p1 tapered buffer, three bottom NMOS gates and one lsdrv input
 xd13p d13 d12 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd13n d13 d12 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xb1p  p1  d13 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -53,19 +60,26 @@ xb1n  p1  d13 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 *======================================================================
 * phase 2 chain
 *======================================================================
+
+* gap delay
 xe21p e21 n2  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xe21n e21 n2  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xe22p e22 e21 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xe22n e22 e21 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xe21c e21 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xe22p e22 e21 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xe22n e22 e21 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* p2b buffer
 xb2bp p2b e22 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xb2bn p2b e22 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* charge delay
 xd21p d21 e22 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xd21n d21 e22 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd22p d22 d21 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd22n d22 d21 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd21c d21 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xd22p d22 d21 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd22n d22 d21 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* p2 tapered buffer
 xd23p d23 d22 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd23n d23 d22 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xb2p  p2  d23 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,0 +1,129 @@
+* comparator_block.sp  comparator thresholds, delays and supply current
+*----------------------------------------------------------------------
+
+*----------------------------------------------------------------------
+* Ramp shape
+*----------------------------------------------------------------------
+* The first pass rises at 8 mV/us and falls at 1 mV/us. The second pass
+* repeats the shape with slow windows around the crossings of the first
+* pass, and gives the static thresholds.
+.param low      = {vref-0.01}
+.param high     = {vref+0.01}
+.param rise_lo  = {vref-0.009}
+.param rise_hi  = {vref+0.009}
+.param fall_hi  = {vref+0.009}
+.param fall_lo  = {vref-0.01}
+.param rate_up  = 8e3
+.param rate_dn  = 1e3
+.param fast     = 8e3
+.param t1       = 4u
+.param t2       = {t1+(rise_lo-low)/fast}
+.param t3       = {t2+(rise_hi-rise_lo)/rate_up}
+.param t4       = {t3+(high-rise_hi)/fast}
+.param t5       = {t4+2u}
+.param t6       = {t5+(high-fall_hi)/fast}
+.param t7       = {t6+(fall_hi-fall_lo)/rate_dn}
+
+*----------------------------------------------------------------------
+* Supplies and bias
+*----------------------------------------------------------------------
+* The bias has its own source, so supply_ua is the comparator alone.
+vsupply  vdd      0      {vdd}
+vbias    vdd_bias 0      {vdd}
+xbias    vdd_bias 0      pbias bias
+
+*----------------------------------------------------------------------
+* Inputs
+*----------------------------------------------------------------------
+vref     ref      0      {vref}
+rref     ref      inp    10k
+* The tap is a 1.1 MOhm divider with a speed-up capacitor, which looks
+* like about 100 kOhm at the ramp frequencies.
+vtap     tap      0      ac 1 pwl(0 {low} {t1} {low} {t2} {rise_lo} {t3} {rise_hi} {t4} {high} {t5} {high} {t6} {fall_hi} {t7} {fall_lo})
+rtap     tap      inn    100k
+
+*----------------------------------------------------------------------
+* Comparator and the clkgen sampling input
+*----------------------------------------------------------------------
+xdut     vdd 0 inp inn pbias out comparator
+xflop_n  flop out 0   0   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xflop_p  flop out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* wire load
+cout     out      0      5f
+
+.tran 5n {t7}
+
+.control
+save v(inn) v(inp) v(tap) v(out) v(vdd) v(xdut.tail) i(vsupply)
+
+*----------------------------------------------------------------------
+* Fast pass
+*----------------------------------------------------------------------
+run
+let half = 0.5*v(vdd)
+meas tran t_out_fall when v(out)=half fall=1
+meas tran t_out_rise when v(out)=half rise=1 from=t_out_fall
+meas tran up_seen find v(inn) at=t_out_fall
+meas tran lo_seen find v(inn) at=t_out_rise
+meas tran supply avg i(vsupply) from=3u to=4u
+meas tran vdd_v find v(vdd) at=3u
+let kick_at = t_out_fall - 20n
+let kick_to = t_out_fall + 300n
+let kick = abs(v(inn) - v(tap))
+meas tran kick_v max kick from=kick_at to=kick_to
+setplot tran1
+
+*----------------------------------------------------------------------
+* Slow pass for the static thresholds
+*----------------------------------------------------------------------
+* The window starts 5 mV under the fast crossing, which stays below the
+* static threshold while the rising delay is under 600 ns.
+let rise_lo_v = up_seen - 5m
+let rise_hi_v = up_seen + 1m
+let fall_hi_v = lo_seen + 2m
+let fall_lo_v = lo_seen - 1m
+alterparam rise_lo = $&rise_lo_v
+alterparam rise_hi = $&rise_hi_v
+alterparam fall_hi = $&fall_hi_v
+alterparam fall_lo = $&fall_lo_v
+alterparam rate_up = 50
+alterparam rate_dn = 50
+reset
+run
+let half = 0.5*v(vdd)
+meas tran t_up when v(out)=half fall=1
+meas tran t_lo when v(out)=half rise=1 from=t_up
+meas tran up_static find v(inn) at=t_up
+meas tran lo_static find v(inn) at=t_lo
+meas tran tail_v find v(xdut.tail) at=t_up
+
+*----------------------------------------------------------------------
+* Delays from the static crossings
+*----------------------------------------------------------------------
+setplot tran1
+meas tran t_cross_up when v(inn)=tran2.up_static rise=1
+meas tran t_cross_lo when v(inn)=tran2.lo_static fall=1 from=t_out_fall
+let delay_rise_ns  = (t_out_fall - t_cross_up)*1e9
+let delay_fall_ns  = (t_out_rise - t_cross_lo)*1e9
+let hyst_mv        = (tran2.up_static - tran2.lo_static)*1e3
+let offset_mv      = ((tran2.up_static + tran2.lo_static)/2 - tran2.v(inp)[0])*1e3
+let tail_vsd_mv    = (vdd_v - tran2.tail_v)*1e3
+let supply_ua      = -supply*1e6
+
+echo "tail_vsd_mv = $&tail_vsd_mv"
+echo "hyst_mv = $&hyst_mv"
+echo "offset_mv = $&offset_mv"
+echo "delay_rise_ns = $&delay_rise_ns"
+echo "delay_fall_ns = $&delay_fall_ns"
+echo "supply_ua = $&supply_ua"
+let kick_mv = kick_v*1e3
+echo "kick_mv = $&kick_mv"
+
+*----------------------------------------------------------------------
+* Input capacitance at inn, output high
+*----------------------------------------------------------------------
+ac lin 1 100k 100k
+let cin_ff = imag((v(tap) - v(inn))/100k/v(inn))/(2*pi*100k)*1e15
+echo "cin_ff = $&cin_ff"
+.endc
+.end
