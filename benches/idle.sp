@@ -8,7 +8,7 @@ cload out 0 200p
 * A burst has just ended, so the first burst start comes once out has
 * drooped to the lower threshold; the run then covers one whole cycle.
 .ic v(out)={3.8 + 0.1*code}
-.tran 5n 400u uic
+.tran 5n 300u
 
 .control
 save v(out) v(xcore.pump_on) v(vdd) i(vsup)

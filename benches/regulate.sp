@@ -20,10 +20,10 @@ save v(out) v(xcore.pump_on) v(vdd) i(vsup) v(nset) v(ntemp) v(nsheet)
 + @r.xcore.xdiv.xrt1.rend1[i]
 run
 
-* whole ripple cycles, from the first burst start after 5 us to the last
+* whole ripple cycles, from the first burst start after 8 us to the last
 * one, because the first bursts start from empty buckets
 let vhalf = 0.5*v(vdd)[length(v(vdd)) - 1]
-meas tran tfirst when v(xcore.pump_on)=$&vhalf rise=1 td=5u
+meas tran tfirst when v(xcore.pump_on)=$&vhalf rise=1 td=8u
 meas tran tlast when v(xcore.pump_on)=$&vhalf rise=last
 if tlast > tfirst
   meas tran vmean avg v(out) from=$&tfirst to=$&tlast
@@ -53,7 +53,7 @@ if tlast > tfirst
   echo "efficiency_pct = $&efficiency_pct"
   echo "divider_ua = $&divider_ua"
 else
-  echo "regulate: fewer than two burst starts after 5 us, no whole ripple cycle"
+  echo "regulate: fewer than two burst starts after 8 us, no whole ripple cycle"
 end
 .endc
 .end

@@ -8,14 +8,19 @@
 cload out 0 2n
 
 .ic v(out)=4.4
+* the divider has long settled during the pause
+.ic v(xcore.xdiv.st1)=3.416 v(xcore.xdiv.st2)=2.431 v(xcore.xdiv.st3)=1.448
+.ic v(xcore.xdiv.n0)=0.4632 v(xcore.xdiv.n3)=0.4293 v(xcore.xdiv.n7)=0.3911
+.ic v(xcore.xdiv.m67)=0.3911 v(xcore.xdiv.mhi)=0.3911 v(xcore.tap)=0.3911
+.ic v(xcore.xdiv.nm)=0.3667
 .tran 5n 15u uic
 
 .control
 save v(out)
 run
-meas tran vmin_v min v(out)
-meas tran vout_v find v(out) at=15u
-echo "restart_min_v = $&vmin_v"
-echo "vout_v = $&vout_v"
+meas tran vlow min v(out)
+meas tran vend find v(out) at=15u
+echo "restart_min_v = $&vlow"
+echo "vout_v = $&vend"
 .endc
 .end

@@ -23,3 +23,112 @@ Two MIM units in series left their common plate without a DC path, and the
 operating point failed with a singular matrix (divider_block, every
 corner). The common plate now sits on the string's midpoint, which holds
 it at about out/2, so each unit sees at most half of the output.
+
+3. Bias start-up device outside its model's range
+--------------------------------------------------
+
+The start-up pull-up was first a pfet_01v8 of 0.42 um by 20 um, which
+fails the kit's Pclm model check at ss (the sign-off runs hide it, because
+they turn model checks off). It is now 0.55 um wide.
+
+4. Slow bias settling at ff, cold
+---------------------------------
+
+With a weak start-up pull-down, the mirror current kept moving for 20 us
+after the supply ramp at ff_1v65_m40c (bias, settle_us = 20), because the
+start-up branch never quite let go. The pull-down that releases it is now
+4 um wide and a 25 um2 PMOS capacitor holds pbias, so every corner settles
+within 1.7 us (bias, all five corners).
+
+5. Comparator delay and hysteresis from small latch loads
+---------------------------------------------------------
+
+The first comparator set its hysteresis with a 5.5% width ratio between
+four small weak-inversion NMOS loads. Its delay on the 8 mV/us ramp was
+about 450 ns at every corner, the hysteresis fell to 0.39 mV at
+ff_1v65_105c, and under mismatch it ranged from 0.02 to 14 mV with an
+offset sigma of 3.9 mV (comparator_block, 8 samples at tt_1v55_27c). Loads
+large enough to match cannot slew within 250 ns from a tail of a few uA.
+The second cut is a preamplifier with a long lvt current-mirror load,
+whose hysteresis comes from two series stacks of about 1/40 of the mirror
+that the output steers. It gives 1.93 to 2.84 mV of hysteresis, an offset
+sigma of 1.3 mV (8 samples) and 166 to 386 ns of delay.
+
+6. Comparator hysteresis lost to charge injection
+-------------------------------------------------
+
+Switching the hysteresis device with a transistor in its source dumped the
+channel charge into the preamplifier's diode node, and the output flipped
+straight back (hysteresis -0.55 mV at tt_1v55_27c). The stacks now conduct
+all the time and only their drains are steered.
+
+7. Comparator stuck at ff, hot
+------------------------------
+
+Regular-Vt loads under an lvt pair left the pair in triode at
+ff_1v65_105c (tail at 0.665 V, load Vgs 0.614 V), and the output never
+fell. The mirror and the hysteresis devices are both lvt now.
+
+8. Comparator chatter at ff, hot
+--------------------------------
+
+With 13 devices per hysteresis stack the output chattered at
+ff_1v65_105c, because the kick-back at the input (2 to 2.7 mV through
+100 kOhm) exceeds the hysteresis there and the first stage has little
+gain. The stacks went back to 10 devices.
+
+9. Clock phase read short by interpolation
+------------------------------------------
+
+The clkgen block bench first printed a shortest phase of 249.38 ns. The
+simulator had taken a 0.65 ns step across a clock edge, and linear
+interpolation placed the crossing early. The block bench now runs with
+trtol = 1.
+
+10. Clock output skew
+---------------------
+
+The hold flops' slave node rose slowly through a minimum PMOS, which gave
+0.22 ns of rise and fall skew and short low phases. The master inverter's
+PMOS of the hold flops is now 0.84 um wide, and the skew is 0.15 ns.
+
+11. Charge-switch gate stuck at 0 during start-up
+-------------------------------------------------
+
+With lo on vdd and the output NMOS gated from the latch at hi, lsdrv could
+not reach lo while hi was still 0, so the charge switches never closed.
+A PMOS from lo to the output now holds the output at lo in that state. Its
+gate was later moved from hi to the latch's y node, because with hi equal
+to lo the output floated to 1.2 V during stack-up and put 4.73 V from t3
+to the gate.
+
+12. Pump stalled near 1.2 V
+---------------------------
+
+A driver latch clamped to stay above |Vtp| starved the output PMOS while
+hi was near vdd. The t1 to b2 switch stayed half on during charge-up and
+shorted t1 through b2's bottom switch. The latch now swings from rail to
+rail.
+
+13. Driver latch nodes kicked below vss
+---------------------------------------
+
+Coupling through the gate capacitance pulled the lsdrv latch nodes 0.55 to
+0.6 V below vss at each edge, which put hi + 0.6 V across the latch and
+output gates. NMOS keepers hold the low side until the other side has
+fallen, and the kick is now about 0.14 V.
+
+14. Phase generator delay nodes past the rails
+----------------------------------------------
+
+Bare long-channel delay inverters kicked their nodes 0.3 to 0.46 V past
+the rails, which stressed 1.8 V gates to 2.0 to 2.1 V. Each delay is now
+one long-channel stage into a small MIM load, followed by 1 um inverters.
+
+15. Rectifier well forward bias
+-------------------------------
+
+Under load t3 jumps about 1.3 V above out within 1 to 2 ns, and the
+switched well was forward-biased by up to 0.96 V. The well switch on the
+t3 side is now 4 um wide, which leaves about 0.6 V in steady operation
+and 0.84 V at start-up and at the loaded stack-up edge (pump_block).
