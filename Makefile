@@ -4,7 +4,7 @@
 CONFIG ?= signoff/boost.toml
 CORNER ?= tt_1v55_27c
 
-.PHONY: all setup regulate bench test pending clean
+.PHONY: all setup regulate bench test unit signoff pending clean
 
 all: test
 
@@ -24,10 +24,14 @@ regulate: setup
 bench: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-# the whole sign-off, then the open items
-test: setup
+# measurement tests, the whole sign-off, then the open items
+test: unit signoff pending
+
+unit:
+	python3 -m pytest -q tests
+
+signoff: setup
 	signoff run $(CONFIG)
-	@$(MAKE) --no-print-directory pending
 
 pending:
 	@echo "Open items (signoff/pending):"

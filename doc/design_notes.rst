@@ -132,3 +132,29 @@ Under load t3 jumps about 1.3 V above out within 1 to 2 ns, and the
 switched well was forward-biased by up to 0.96 V. The well switch on the
 t3 side is now 4 um wide, which leaves about 0.6 V in steady operation
 and 0.84 V at start-up and at the loaded stack-up edge (pump_block).
+
+16. Regulate run started with an empty divider
+----------------------------------------------
+
+The first regulate deck started every node from 0 V except out. The
+divider taps took about 4 us to charge through the string, the pumps ran
+all that time, and out overshot to 4.65 V (regulate, tt_1v55_27c). The
+deck now starts from an operating point with out held at its setting.
+
+17. Ripple window caught the first bursts
+-----------------------------------------
+
+Taking the window from the second burst start kept the first bursts, which
+start from empty buckets, and printed 75.8 mV of ripple where the steady
+cycles show about 37 mV (regulate, tt_1v55_27c). The window now opens at
+the first burst start after 8 us.
+
+18. Chatter split a burst into two
+----------------------------------
+
+At ff_1v65_105c the comparator output falls and rises again within about
+0.7 us inside a burst. The deck's own crossing measures then took a
+fragment of one burst as the whole cycle and printed an efficiency of 9.4%
+(regulate, ff_1v65_105c, first sign-off run). The figures now come from
+meas/bursts.py, which merges runs of pump_on closer than 1 us into one
+burst before it picks whole cycles.

@@ -32,6 +32,8 @@ cout out vss 250f
 *----------------------------------------------------------------------
 xdiv out vss vdd sel0 sel1 sel2 monen bleed tap mon divider
 xbias vdd vss pbias bias
+* wire load
+cpbias pbias vss 5f
 xcmp vdd vss vref tap pbias pump_on comparator
 * wire load
 cpon pump_on vss 10f
