@@ -158,3 +158,17 @@ fragment of one burst as the whole cycle and printed an efficiency of 9.4%
 (regulate, ff_1v65_105c, first sign-off run). The figures now come from
 meas/bursts.py, which merges runs of pump_on closer than 1 us into one
 burst before it picks whole cycles.
+
+19. Ripple at ss, cold
+----------------------
+
+At ss_1v45_m40c the ripple at 20 uA into 2 nF is 99.6 mV against 80 mV
+(regulate, sign-off run), while every other corner gives 40 to 50 mV. Some
+bursts there run about twice as long as the rest, because the comparator
+is slowest at that corner (386 ns on the 8 mV/us ramp in comparator_block)
+and it falls and rises again inside a burst. Attempt 1 sized the speed-up
+capacitor for a tap gain of about 0.2 at high frequency (two 14 um by 14 um
+units) and took the figure over whole bursts, which brought tt_1v55_27c
+from 76 to 43 mV but left ss_1v45_m40c unmet. The next levers are the
+comparator's delay and a cleaner output edge that cannot retrigger inside
+a burst.

@@ -19,7 +19,40 @@ skipping). The circuits are hand-written SPICE on the kit's devices.
 
 ## 1 Results
 
-@RESULTS@
+The figures below come from the schematic (no layout is drawn yet), each
+from the sign-off run of the bench and corner named. Rows are the
+specification's and sit at the 4.5 V code unless a code is given.
+
+| Row | Limit | Result (schematic) | Run |
+|---|---|---|---|
+| codes_tt, each code against its setting | at most 3% | 0.004 to 0.17% | regulate, tt_1v55_27c, codes 0 to 7 |
+| vout_20u, output at 20 uA | 4.365 to 4.635 V | 4.480 to 4.508 V | regulate, all five corners |
+| vout_20u_mismatch, four samples a corner | 4.365 to 4.635 V | 4.472 to 4.513 V | regulate, 20 fixed-seed samples |
+| load_4v4, load at 4.4 V, forced on | at least 40 uA | 80.0 uA, 80.9 uA | forced, ss_1v45_m40c, ss_1v45_105c |
+| efficiency_20u | at least 20% | 50.2 to 58.4% | regulate, all five corners |
+| ripple_2n, 20 uA into 2 nF | at most 80 mV | 40 to 50 mV, **99.6 mV at ss_1v45_m40c (not met)** | regulate, all five corners |
+| divider_current, tc put back | at most 0.5 uA | 0.237 to 0.453 uA | regulate, all five corners |
+| startup_200p, 0 V to 4.05 V | at most 15 us | 5.05 to 7.06 us | startup, all five corners |
+| idle_current, no load | at most 10 uA | see signoff/pending and the closing run | idle, tt_1v55_27c |
+| bias_startup | at most 5 us | 1.22 to 1.64 us | bias, all five corners |
+| restart_4v4 (project row), out back after a restart | 4.365 to 4.635 V | 4.475 to 4.515 V, lowest 4.221 V on the way | restart, all five corners |
+| load_4v4_stretch | at least 60 uA | 80.0 uA | forced, ss_1v45_m40c |
+| ripple_2n_stretch | at most 30 mV | 37 to 121 mV (not met) | regulate, all five corners |
+
+The model, test-mode, logic and flow rows have no bench yet and are open.
+
+divider_ua is the string current with the kit's tc1 and tc2 of
+res_xhigh_po put back from the corner's temperature and sheet resistance,
+because ngspice drops them from that resistor's model. The regulate and
+idle figures are taken over whole burst cycles by meas/bursts.py.
+
+The CPU time of one run of each bench at tt_1v55_27c is given below, from
+the sign-off run on 8 cores.
+
+@CPU@
+
+Open items, with the figures of rows not met yet, are listed in
+signoff/pending.
 
 ## 2 Running it
 
