@@ -33,7 +33,7 @@ and the run that covers it.
      - Blocks ripple_2n and vout_20u at ss, cold
      - vref is 0.4 V. The pair is pfet_01v8_lvt with its well on the tail.
      - comparator_block prints tail_vsd_mv, 410 mV at ss_1v45_m40c. regulate
-       runs at every corner (ripple_2n).
+       runs at every corner (ripple_2n), which is still open at ss, cold.
    * - 2
      - Charge-switch drive. An NMOS from vdd to t1..t3 driven one vdd above
        its source has about 1.3 V of threshold against 1.45 V of drive at
@@ -42,8 +42,8 @@ and the run that covers it.
      - One lsdrv per half drives the three charge switches from the other
        half's t2, so the gate swings two vdd above the source.
      - pump_block prints charge_vgs_4v4_v, 1.71 V at ss_1v45_m40c, and
-       load_4v4_ua of one module. forced runs at both slow corners
-       (load_4v4). The model bench (req_ratio) is not built.
+       load_4v4_ua of one module. forced gives 80.0 and 80.9 uA at the two
+       slow corners (load_4v4). The model bench (req_ratio) is not built.
    * - 3
      - Non-overlap at the gates. The 3 ns gap of phasegen alone is eaten by
        the drivers of the upper switches.
@@ -68,7 +68,7 @@ and the run that covers it.
      - Misses a limit in silicon while the run passes
      - The string is 14 MOhm. regulate prints divider_ua with the kit's tc1
        and tc2 put back from the corner's temperature and sheet resistance.
-     - regulate at ff_1v65_105c (divider_current).
+     - regulate gives 0.453 uA at ff_1v65_105c (divider_current).
    * - 6
      - Rectifier well. A well tied to out is forward-biased by up to 1.9 V
        at each stack-up, and in silicon that current goes to the substrate.
@@ -141,8 +141,8 @@ done.
      - The restart bench presets out to 4.4 V into 2 nF with every bucket
        and driver node at 0 V, and its row restart_4v4 needs out back
        within 3% of 4.5 V after 15 us at every corner. The rectifier does
-       conduct backwards at first (out dips to 4.23 V at tt_1v55_27c), and
-       the pump recovers.
+       conduct backwards at first (out dips to 4.22 to 4.28 V), and the
+       pump recovers to 4.475 to 4.515 V at the five corners.
      - restart at every corner (restart_4v4).
    * - 3
      - Test-mode rows pass with the loop still closed or with a dead

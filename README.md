@@ -33,7 +33,7 @@ specification's and sit at the 4.5 V code unless a code is given.
 | ripple_2n, 20 uA into 2 nF | at most 80 mV | 40 to 50 mV, **99.6 mV at ss_1v45_m40c (not met)** | regulate, all five corners |
 | divider_current, tc put back | at most 0.5 uA | 0.237 to 0.453 uA | regulate, all five corners |
 | startup_200p, 0 V to 4.05 V | at most 15 us | 5.05 to 7.06 us | startup, all five corners |
-| idle_current, no load | at most 10 uA | see signoff/pending and the closing run | idle, tt_1v55_27c |
+| idle_current, no load | at most 10 uA | not measured, the run exceeds its 15-minute budget (open) | idle, tt_1v55_27c |
 | bias_startup | at most 5 us | 1.22 to 1.64 us | bias, all five corners |
 | restart_4v4 (project row), out back after a restart | 4.365 to 4.635 V | 4.475 to 4.515 V, lowest 4.221 V on the way | restart, all five corners |
 | load_4v4_stretch | at least 60 uA | 80.0 uA | forced, ss_1v45_m40c |
@@ -49,7 +49,18 @@ idle figures are taken over whole burst cycles by meas/bursts.py.
 The CPU time of one run of each bench at tt_1v55_27c is given below, from
 the sign-off run on 8 cores.
 
-@CPU@
+| Bench | Simulated time | CPU time at tt_1v55_27c |
+|---|---|---|
+| regulate | 30 us | 8.7 min (7.3 min for the code 7 run) |
+| startup | 20 us | 5.5 min |
+| restart | 15 us | 4.6 min |
+| forced | 10 us | 3.6 to 4.0 min (slow corners) |
+| idle | up to 300 us | over 60 min, stopped at its budget of 15 min |
+| bias | 20 us | 1 s |
+
+The whole sign-off runs 52 transistor-level simulations and takes about
+55 minutes on 8 cores with the idle run stopped at 15 minutes. The core's
+decks are about twice as slow as their budgets, which is an open item.
 
 Open items, with the figures of rows not met yet, are listed in
 signoff/pending.
@@ -68,8 +79,8 @@ required too.
 | `make test` | Every bench at every corner through `signoff run`, then the open items |
 | `make bench BENCH=startup CORNER=ss_1v45_m40c` | One bench at one corner |
 
-On a fresh machine, `bash .ci/run` installs what is missing and runs
-`make test`.
+On a fresh machine, `bash .ci/run` installs what is missing (make,
+python3, patch and pytest) and runs `make test`.
 
 ## 3 Files
 
@@ -77,5 +88,7 @@ On a fresh machine, `bash .ci/run` installs what is missing and runs
 |---|---|
 | ip/ | One block a file: bias, clkgen, comparator, divider, lsdrv, phasegen, pump_module, and boost_core that wires them |
 | benches/ | ngspice decks of the rows and the block benches |
+| meas/ | bursts.py, the whole-burst-cycle figures of regulate and idle |
+| tests/ | pytest tests of the measurement script |
 | signoff/ | boost.limits.toml (locked copy of the specification's rows), boost.toml, pending |
 | doc/ | design_review.rst and design_notes.rst |
