@@ -172,3 +172,13 @@ units) and took the figure over whole bursts, which brought tt_1v55_27c
 from 76 to 43 mV but left ss_1v45_m40c unmet. The next levers are the
 comparator's delay and a cleaner output edge that cannot retrigger inside
 a burst.
+
+20. Sampling flop missed its input under a loose trtol
+------------------------------------------------------
+
+With trtol = 10 in the simulator options, clkgen's sampling flop kept its
+output high for 1.2 us after its input had fallen (regulate, ff_1v65_105c),
+so the pumps ran on and out overshot to 4.60 V. The same deck with the
+default trtol of 7 sampled correctly, and so did clkgen alone with the same
+input edge. The options keep KLU and the looser abstol and vntol, and
+leave trtol at its default.
