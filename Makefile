@@ -18,7 +18,7 @@ setup:
 
 # main job: the regulate bench at typical, figures printed
 regulate: setup
-	signoff sim $(CONFIG) regulate --corner $(CORNER) --samples 0
+	signoff sim $(CONFIG) regulate --corner $(CORNER) --samples 0 --at code=7
 
 # any one bench at one corner, for example make bench BENCH=startup
 bench: setup

@@ -37,7 +37,7 @@ specification's and sit at the 4.5 V code unless a code is given.
 | bias_startup | at most 5 us | 1.22 to 1.64 us | bias, all five corners |
 | restart_4v4 (project row), out back after a restart | 4.365 to 4.635 V | 4.475 to 4.515 V, lowest 4.221 V on the way | restart, all five corners |
 | load_4v4_stretch | at least 60 uA | 80.0 uA | forced, ss_1v45_m40c |
-| ripple_2n_stretch | at most 30 mV | 37 to 121 mV (not met) | regulate, all five corners |
+| ripple_2n_stretch | at most 30 mV | 40 to 99.6 mV (not met) | regulate, all five corners |
 
 The model, test-mode, logic and flow rows have no bench yet and are open.
 
