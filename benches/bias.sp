@@ -1,8 +1,10 @@
 * bias.sp  bias start-up after a supply ramp
 *----------------------------------------------------------------------
+.param tramp = 1u
+.param tstop = {tramp + 19u}
 
 * supply ramp through the cell's source impedance
-vsup vsrc 0 pwl(0 0 1u {vdd})
+vsup vsrc 0 pwl(0 0 {tramp} {vdd})
 rsup vsrc vdd 10
 
 xdut vdd 0 pbias bias
@@ -11,18 +13,26 @@ xdut vdd 0 pbias bias
 xload dl pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vmeas dl 0 0
 
-.tran 10n 20u
+* settle_us counts from the start of the ramp, and ramp_settle_us from its
+* end, for runs with a slow ramp
+bstop nstop 0 v = {tstop}
+bramp nramp 0 v = {tramp}
+.tran 10n {tstop}
 .control
 run
 let iload = i(vmeas)
-meas tran ifinal avg iload from=18u to=20u
+let tend = v(nstop)[0]
+let tlast = tend - 2u
+meas tran ifinal avg iload from=tlast to=tend
 let ihi = 1.1*ifinal
 let ilo = 0.9*ifinal
 meas tran tlo when iload=ilo cross=last
 meas tran thi when iload=ihi cross=last
 let settle = max(tlo, thi)
 let settle_us = settle*1e6
+let ramp_settle_us = (settle - v(nramp)[0])*1e6
 echo "settle_us = $&settle_us"
+echo "ramp_settle_us = $&ramp_settle_us"
 print ifinal
 .endc
 .end

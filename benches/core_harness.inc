@@ -1,5 +1,5 @@
 *----------------------------------------------------------------------
-* core_harness.inc  supply, clock, reference and control drivers
+* core_harness.inc  supply, clock, reference and control pins
 *----------------------------------------------------------------------
 .include $ROOT/ip/boost_core.spice
 
@@ -9,6 +9,7 @@
 .param en_lvl    = 1
 .param monen_lvl = 0
 .param bleed_lvl = 0
+.param vstart    = {vdd}
 .param tramp     = 1n
 .param fclk      = 8meg
 
@@ -19,11 +20,10 @@
 *----------------------------------------------------------------------
 * supply
 *----------------------------------------------------------------------
-* The cell and its wiring give about 2 Ohm. Bench drivers have their
-* own supply, so vsup carries the IP alone.
-vsup vsrc 0 pwl(0 0 {tramp} {vdd})
+* The cell and its wiring give about 2 Ohm. The supply holds its value
+* from the operating point on, unless a deck ramps it from vstart.
+vsup vsrc 0 pwl(0 {vstart} {tramp} {vdd})
 rsup vsrc vdd 2
-vdrv vd 0 {vdd}
 
 *----------------------------------------------------------------------
 * clock and reference
@@ -34,32 +34,27 @@ vrefs vrefsrc 0 {vref}
 rref vrefsrc vref 10k
 
 *----------------------------------------------------------------------
-* control pins, each through a two-inverter driver
+* static control pins
 *----------------------------------------------------------------------
-.subckt ctl_drv a y vd
-xn1 ab a 0 0   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp1 ab a vd vd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xn2 y ab 0 0   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp2 y ab vd vd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-.ends ctl_drv
-
-vls0 ls0 0 {sel0_lvl*vdd}
-vls1 ls1 0 {sel1_lvl*vdd}
-vls2 ls2 0 {sel2_lvl*vdd}
-vlfo lfo 0 {force_lvl*vdd}
-vlen len 0 {en_lvl*vdd}
-vlmo lmo 0 {monen_lvl*vdd}
-vlbl lbl 0 {bleed_lvl*vdd}
-xds0 ls0 sel0  vd ctl_drv
-xds1 ls1 sel1  vd ctl_drv
-xds2 ls2 sel2  vd ctl_drv
-xdfo lfo force vd ctl_drv
-xde0 len en0   vd ctl_drv
-xde1 len en1   vd ctl_drv
-xde2 len en2   vd ctl_drv
-xde3 len en3   vd ctl_drv
-xdmo lmo monen vd ctl_drv
-xdbl lbl bleed vd ctl_drv
+* Register outputs of the test-mode logic hold these pins still during a
+* run, so each is a level behind the output resistance of a small driver.
+vsel0  nsel0  0 {sel0_lvl*vdd}
+vsel1  nsel1  0 {sel1_lvl*vdd}
+vsel2  nsel2  0 {sel2_lvl*vdd}
+vforce nforce 0 {force_lvl*vdd}
+ven    nen    0 {en_lvl*vdd}
+vmonen nmonen 0 {monen_lvl*vdd}
+vbleed nbleed 0 {bleed_lvl*vdd}
+rsel0  nsel0  sel0  2k
+rsel1  nsel1  sel1  2k
+rsel2  nsel2  sel2  2k
+rforce nforce force 2k
+ren0   nen    en0   2k
+ren1   nen    en1   2k
+ren2   nen    en2   2k
+ren3   nen    en3   2k
+rmonen nmonen monen 2k
+rbleed nbleed bleed 2k
 
 *----------------------------------------------------------------------
 * the IP

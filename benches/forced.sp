@@ -1,24 +1,28 @@
 * forced.sp  load at 4.4 V with the loop forced on
 *----------------------------------------------------------------------
 .include $ROOT/benches/core_harness.inc
-.include $ROOT/benches/clkgen_start.inc
+.include $ROOT/benches/warm_start.inc
 .param force_lvl = 1
+.param vout0     = 4.4
 
 * out held at 4.4 V, the source sinks the load current
 vhold hold 0 4.4
 rhold out hold 10
 cload out 0 200p
 
-.ic v(out)=4.4
-.tran 5n 10u uic
+.tran 5n 8u
 
 .control
 save v(out) i(vhold)
 run
 
-* ten whole module periods of 500 ns, after five to fill the buckets
-meas tran iavg avg i(vhold) from=5u to=10u
+* twelve whole module periods of 500 ns, after four from the warm start
+meas tran iavg avg i(vhold) from=2u to=8u
 let load_ua = 1e6*iavg
 echo "load_ua = $&load_ua"
+
+wrdata forced.wave i(vhold)
+wrdata start.wave v(out) v(nstack) v(xcore.xpm0.t3_a) v(nstack) v(xcore.xpm1.t2_a) v(nmiddle)
++ v(xcore.xpm2.t1_a) v(ncharge) v(xcore.xpm3.t3_b) v(nstack) v(xcore.ck0) v(nzero) v(xcore.ck2) v(ncharge)
 .endc
 .end

@@ -9,6 +9,7 @@
 vsup_load    vdd_load    0 {vdd}
 vsup_restart vdd_restart 0 {vdd}
 vsup_open    vdd_open    0 pwl(0 0 1u {vdd})
+vsup_burst   vdd_burst   0 {vdd}
 
 * 2 MHz through kit inverters for real edges
 vclk clkin 0 pulse(0 {vdd} 0 2n 2n 248n 500n)
@@ -18,6 +19,12 @@ xclkp_restart ck_restart clkin vdd_restart vdd_restart sky130_fd_pr__pfet_01v8 w
 xclkn_restart ck_restart clkin 0           0           sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclkp_open    ck_open    clkin vdd_open    vdd_open    sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xclkn_open    ck_open    clkin 0           0           sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pulse skipping: three module periods on, then 2.5 us stopped with the clock low
+vburst burstin 0 pwl(0 0 2n {vdd} 248n {vdd} 250n 0 498n 0 500n {vdd} 748n {vdd} 750n 0 998n 0 1000n {vdd}
++ 1248n {vdd} 1250n 0 4000n 0) r=0
+xclkp_burst   ck_burst   burstin vdd_burst vdd_burst sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclkn_burst   ck_burst   burstin 0         0         sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 *======================================================================
 * modules
@@ -38,10 +45,38 @@ rrestart out_restart 0 440k
 xopen vdd_open 0 ck_open out_open pump_module
 copen out_open 0 20p
 
+* regulation: bursts into 2 nF with 20 uA, out near 4.5 V
+xburst vdd_burst 0 ck_burst out_burst pump_module
+cburst out_burst 0 2n
+iburst out_burst 0 20u
+
 * one bucket on a 1 V/us ramp, to read Cb at the corner
 vramp ramp 0 pwl(0 0 10u 10)
 xbucket ramp bucket sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8
 vbucket bucket 0 0
+
+*======================================================================
+* substrate injection of the rectifier wells
+*======================================================================
+* The p+ regions on t3 (rectifier source and t3-side well switch, 4.64 um2)
+* and on out (rectifier drain and out-side well switch, 3.77 um2) are the
+* emitters of a vertical PNP into the substrate whenever they lie above
+* the well. ngspice returns that junction current to the well, so each
+* forward bias of the load module is copied onto the kit's vertical PNP
+* of the same emitter area, whose collector current is the charge lost to
+* the substrate in silicon.
+ewt3a  wt3a  0 xload.t3_a  xload.well_a 1
+ewouta wouta 0 out_load    xload.well_a 1
+ewt3b  wt3b  0 xload.t3_b  xload.well_b 1
+ewoutb woutb 0 out_load    xload.well_b 1
+xpnpt3a  subt3a  0 wt3a  sky130_fd_pr__pnp_05v5_W0p68L0p68 mult=10
+xpnpouta subouta 0 wouta sky130_fd_pr__pnp_05v5_W0p68L0p68 mult=8
+xpnpt3b  subt3b  0 wt3b  sky130_fd_pr__pnp_05v5_W0p68L0p68 mult=10
+xpnpoutb suboutb 0 woutb sky130_fd_pr__pnp_05v5_W0p68L0p68 mult=8
+vsubt3a  subt3a  0 -1
+vsubouta subouta 0 -1
+vsubt3b  subt3b  0 -1
+vsuboutb suboutb 0 -1
 
 *======================================================================
 * initial state
@@ -50,6 +85,7 @@ vbucket bucket 0 0
 * during a pause
 .ic v(out_load)=4.4 v(xload.well_a)=4.4 v(xload.well_b)=4.4
 .ic v(out_restart)=4.4 v(xrestart.well_a)=4.4 v(xrestart.well_b)=4.4
+.ic v(out_burst)=4.5 v(xburst.well_a)=4.5 v(xburst.well_b)=4.5
 
 * restart: buckets, driver rails and driver outputs discharged
 .ic v(xrestart.t1_a)=0 v(xrestart.t2_a)=0 v(xrestart.t3_a)=0
@@ -106,8 +142,23 @@ vbucket bucket 0 0
 + v(xrestart.xphase.d23) v(xrestart.xphase.e11) v(xrestart.xphase.e12) v(xrestart.xphase.e21)
 + v(xrestart.xphase.e22) v(xrestart.xphase.n1) v(xrestart.xphase.n1s) v(xrestart.xphase.n2)
 + v(xrestart.xphase.n2s)
-.save v(vdd_load) v(vdd_restart) v(vdd_open) v(ck_load) v(ck_restart) v(ck_open)
-.save i(vhold) i(vbucket)
+.save v(out_burst) v(xburst.b1_a) v(xburst.b1_b) v(xburst.b2_a) v(xburst.b2_b) v(xburst.b3_a)
++ v(xburst.b3_b) v(xburst.charge_a) v(xburst.charge_b) v(xburst.charge_gate_a)
++ v(xburst.charge_gate_b) v(xburst.nstack_a) v(xburst.nstack_b) v(xburst.stack1_gate_a)
++ v(xburst.stack1_gate_b) v(xburst.stack2_gate_a) v(xburst.stack2_gate_b) v(xburst.t1_a)
++ v(xburst.t1_b) v(xburst.t2_a) v(xburst.t2_b) v(xburst.t3_a) v(xburst.t3_b) v(xburst.well_a)
++ v(xburst.well_b) v(xburst.xdrv1_a.inb) v(xburst.xdrv1_a.x) v(xburst.xdrv1_a.y)
++ v(xburst.xdrv1_b.inb) v(xburst.xdrv1_b.x) v(xburst.xdrv1_b.y) v(xburst.xdrv2_a.inb)
++ v(xburst.xdrv2_a.x) v(xburst.xdrv2_a.y) v(xburst.xdrv2_b.inb) v(xburst.xdrv2_b.x)
++ v(xburst.xdrv2_b.y) v(xburst.xdrvc_a.inb) v(xburst.xdrvc_a.x) v(xburst.xdrvc_a.y)
++ v(xburst.xdrvc_b.inb) v(xburst.xdrvc_b.x) v(xburst.xdrvc_b.y) v(xburst.xphase.ckb)
++ v(xburst.xphase.d11) v(xburst.xphase.d12) v(xburst.xphase.d13) v(xburst.xphase.d21)
++ v(xburst.xphase.d22) v(xburst.xphase.d23) v(xburst.xphase.e11) v(xburst.xphase.e12)
++ v(xburst.xphase.e21) v(xburst.xphase.e22) v(xburst.xphase.n1) v(xburst.xphase.n1s)
++ v(xburst.xphase.n2) v(xburst.xphase.n2s)
+.save v(vdd_load) v(vdd_restart) v(vdd_open) v(vdd_burst) v(ck_load) v(ck_restart) v(ck_open)
+.save v(ck_burst)
+.save i(vhold) i(vbucket) i(vsubt3a) i(vsubouta) i(vsubt3b) i(vsuboutb)
 
 .control
 run
@@ -201,7 +252,7 @@ echo "charge_vgs_4v4_v = $&charge_vgs_load"
 * rectifier well
 *======================================================================
 let well_forward = -10
-foreach d load open restart
+foreach d load open restart burst
   let i = 1
   while i le 2
     set h = $halves[$&i]
@@ -211,6 +262,16 @@ foreach d load open restart
   end
 end
 echo "well_forward_max_v = $&well_forward"
+
+* collector charge of the four replicas against the charge delivered,
+* over eight module periods of the load module
+meas tran qsub_t3a integ i(vsubt3a) from=6u to=10u
+meas tran qsub_outa integ i(vsubouta) from=6u to=10u
+meas tran qsub_t3b integ i(vsubt3b) from=6u to=10u
+meas tran qsub_outb integ i(vsuboutb) from=6u to=10u
+meas tran qdelivered integ i(vhold) from=6u to=10u
+let substrate_share_pct = 100*abs(qsub_t3a + qsub_outa + qsub_t3b + qsub_outb)/abs(qdelivered)
+echo "substrate_share_pct = $&substrate_share_pct"
 
 *======================================================================
 * load line
@@ -243,13 +304,17 @@ echo "restart_end_v = $&restart_end"
 * gate oxide
 *======================================================================
 * Largest gate-to-source, gate-to-drain and gate-to-bulk voltage of every
-* device in the three modules, over the whole run.
-let oxide_limit_v = 3*vsup
+* device in the four modules, over the whole run, against the kit's
+* ratings: 5.5 V for the g5v0d10v5 devices and 1.95 V for the 1.8 V
+* devices (SkyWater SKY130 PDK documentation, Device Details, operating
+* voltages of the 1.8V and 5.0V/10.5V FETs).
+let g5_rating_v = 5.5
+let lv_rating_v = 1.95
 let g5_oxide = 0
 let lv_oxide = 0
 set g5_worst = none
 set lv_worst = none
-foreach d load open restart
+foreach d load open restart burst
   foreach p v(x$d[1].charge_a)-v(x$d[1].b2_a) v(x$d[1].charge_a) v(x$d[1].charge_a)-v(x$d[1].b3_a)
 + v(x$d[1].charge_gate_a)-v(vdd_$d) v(x$d[1].charge_gate_a)-v(x$d[1].t1_a)
 + v(x$d[1].charge_gate_a) v(x$d[1].charge_gate_a)-v(x$d[1].t2_a)
@@ -336,7 +401,8 @@ foreach d load open restart
 end
 echo "g5_oxide_max_v = $&g5_oxide"
 echo "lv_oxide_max_v = $&lv_oxide"
-echo "oxide_limit_v = $&oxide_limit_v"
+echo "g5_rating_v = $&g5_rating_v"
+echo "lv_rating_v = $&lv_rating_v"
 echo "* worst g5 oxide $g5_worst"
 echo "* worst 1.8 V oxide $lv_worst"
 .endc

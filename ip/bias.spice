@@ -17,7 +17,7 @@ xcc vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 p
 xr1 nr vss vss sky130_fd_pr__res_high_po w=0.35 l=268
 
 * start-up
-* st is held high by a weak pull-up until nb rises, then mn4 pulls it low
+* st is held high by a weak pull-up until nb rises, then ms2 pulls it low
 * and ms1 stops injecting
 xms1 pbias st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xms2 st nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,0 +1,57 @@
+*----------------------------------------------------------------------
+* warm_start.inc  regulated start at the end of a burst
+*----------------------------------------------------------------------
+* A run that starts here begins in a pause of pulse skipping, every module
+* stopped with ck0 and ck1 low and ck2 and ck3 high,
+* and the buckets at the levels that the last transfer left. The half
+* that stacked last holds out on t3 with (vout0 - vdd)/3 on each bucket,
+* the other half sits charged to vdd. Only nets of the module's own level
+* are set, because they keep their names in the extracted netlist.
+.include $ROOT/benches/clkgen_start.inc
+
+.param vout0 = {3.84 + 0.1*code}
+.param vstep = {(vout0 - vdd)/3}
+
+* Out starts 40 mV above the setting, beyond the upper threshold of any
+* mismatch sample, and the comparator starts off. Between the thresholds
+* the operating point could settle on either side of the hysteresis.
+.ic v(out)={vout0} v(xcore.pump_on)=0
+
+* modules 0 and 1, half a stacked
+.ic v(xcore.xpm0.b1_a)={vdd}   v(xcore.xpm0.t1_a)={vdd+vstep}  v(xcore.xpm0.b2_a)={vdd+vstep}
+.ic v(xcore.xpm0.t2_a)={vdd+2*vstep}  v(xcore.xpm0.b3_a)={vdd+2*vstep}  v(xcore.xpm0.t3_a)={vout0}
+.ic v(xcore.xpm0.b1_b)=0  v(xcore.xpm0.b2_b)=0  v(xcore.xpm0.b3_b)=0
+.ic v(xcore.xpm0.t1_b)={vdd}  v(xcore.xpm0.t2_b)={vdd}  v(xcore.xpm0.t3_b)={vdd}
+.ic v(xcore.xpm0.well_a)={vout0}  v(xcore.xpm0.well_b)={vout0}
+
+.ic v(xcore.xpm1.b1_a)={vdd}   v(xcore.xpm1.t1_a)={vdd+vstep}  v(xcore.xpm1.b2_a)={vdd+vstep}
+.ic v(xcore.xpm1.t2_a)={vdd+2*vstep}  v(xcore.xpm1.b3_a)={vdd+2*vstep}  v(xcore.xpm1.t3_a)={vout0}
+.ic v(xcore.xpm1.b1_b)=0  v(xcore.xpm1.b2_b)=0  v(xcore.xpm1.b3_b)=0
+.ic v(xcore.xpm1.t1_b)={vdd}  v(xcore.xpm1.t2_b)={vdd}  v(xcore.xpm1.t3_b)={vdd}
+.ic v(xcore.xpm1.well_a)={vout0}  v(xcore.xpm1.well_b)={vout0}
+
+* modules 2 and 3, half b stacked
+.ic v(xcore.xpm2.b1_b)={vdd}   v(xcore.xpm2.t1_b)={vdd+vstep}  v(xcore.xpm2.b2_b)={vdd+vstep}
+.ic v(xcore.xpm2.t2_b)={vdd+2*vstep}  v(xcore.xpm2.b3_b)={vdd+2*vstep}  v(xcore.xpm2.t3_b)={vout0}
+.ic v(xcore.xpm2.b1_a)=0  v(xcore.xpm2.b2_a)=0  v(xcore.xpm2.b3_a)=0
+.ic v(xcore.xpm2.t1_a)={vdd}  v(xcore.xpm2.t2_a)={vdd}  v(xcore.xpm2.t3_a)={vdd}
+.ic v(xcore.xpm2.well_a)={vout0}  v(xcore.xpm2.well_b)={vout0}
+
+.ic v(xcore.xpm3.b1_b)={vdd}   v(xcore.xpm3.t1_b)={vdd+vstep}  v(xcore.xpm3.b2_b)={vdd+vstep}
+.ic v(xcore.xpm3.t2_b)={vdd+2*vstep}  v(xcore.xpm3.b3_b)={vdd+2*vstep}  v(xcore.xpm3.t3_b)={vout0}
+.ic v(xcore.xpm3.b1_a)=0  v(xcore.xpm3.b2_a)=0  v(xcore.xpm3.b3_a)=0
+.ic v(xcore.xpm3.t1_a)={vdd}  v(xcore.xpm3.t2_a)={vdd}  v(xcore.xpm3.t3_a)={vdd}
+.ic v(xcore.xpm3.well_a)={vout0}  v(xcore.xpm3.well_b)={vout0}
+
+*----------------------------------------------------------------------
+* preset check
+*----------------------------------------------------------------------
+* A node whose .ic did not apply starts wherever Newton left it. The deck
+* writes seven sample nodes, each beside its set level, to start.wave,
+* and meas/warmstart.py fails the run on an offset at t = 0.
+bstack  nstack  0 v = {vout0}
+bmiddle nmiddle 0 v = {vdd+2*vstep}
+bcharge ncharge 0 v = {vdd}
+bzero   nzero   0 v = 0
+.save v(out) v(nstack) v(nmiddle) v(ncharge) v(nzero) v(xcore.ck0) v(xcore.ck2)
+.save v(xcore.xpm0.t3_a) v(xcore.xpm1.t2_a) v(xcore.xpm2.t1_a) v(xcore.xpm3.t3_b)
