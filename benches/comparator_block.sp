@@ -120,6 +120,49 @@ let kick_mv = kick_v*1e3
 echo "kick_mv = $&kick_mv"
 
 *----------------------------------------------------------------------
+* Output edges
+*----------------------------------------------------------------------
+* Each pass holds two crossings, so out must pass each of its 10% and
+* 90% levels exactly twice, and within 10 ns from one to the other. A
+* runt or an extra edge adds two level passes, and each counts as one
+* glitch, as does an edge slower than 10 ns.
+set edge_worst = 0
+set glitch_sum = 0
+foreach pass tran1 tran2
+  setplot $pass
+  let lo = 0.1*v(vdd)[0]
+  let hi = 0.9*v(vdd)[0]
+  let n  = length(v(out))
+  let now  = v(out)[1,n-1]
+  let then = v(out)[0,n-2]
+  let passes = mean(((now ge lo) and (then lt lo)) or ((now lt lo) and (then ge lo)))*(n-1)
+  let passes = passes + mean(((now ge hi) and (then lt hi)) or ((now lt hi) and (then ge hi)))*(n-1)
+  meas tran fall_top   when v(out)=hi fall=1
+  meas tran fall_foot  when v(out)=lo fall=1
+  meas tran rise_foot  when v(out)=lo rise=1
+  meas tran rise_top   when v(out)=hi rise=1
+  meas tran last_top   when v(out)=hi fall=last
+  meas tran last_foot  when v(out)=lo rise=last
+  let fall_first = abs(fall_foot - fall_top)
+  let rise_first = abs(rise_top - rise_foot)
+  let fall_last  = abs(fall_foot - last_top)
+  let rise_last  = abs(rise_top - last_foot)
+  let slowest = max(max(fall_first, rise_first), max(fall_last, rise_last))
+  let slow = (fall_first gt 10n) + (rise_first gt 10n)
+  let slow = slow + ((fall_last gt 10n) and (last_top ne fall_top))
+  let slow = slow + ((rise_last gt 10n) and (last_foot ne rise_foot))
+  let extra = floor(abs(passes - 4)/2 + 0.5) + slow
+  let edge_worst = max($edge_worst, slowest*1e9)
+  let glitch_sum = $glitch_sum + extra
+  set edge_worst = "$&edge_worst"
+  set glitch_sum = "$&glitch_sum"
+end
+let edge_ns  = $edge_worst
+let glitches = $glitch_sum
+echo "edge_ns = $&edge_ns"
+echo "glitches = $&glitches"
+
+*----------------------------------------------------------------------
 * Input capacitance at inn, output high
 *----------------------------------------------------------------------
 ac lin 1 100k 100k
