@@ -24,11 +24,8 @@ let iload = i(vmeas)
 let tend = v(nstop)[0]
 let tlast = tend - 2u
 meas tran ifinal avg iload from=tlast to=tend
-let ihi = 1.1*ifinal
-let ilo = 0.9*ifinal
-meas tran tlo when iload=ilo cross=last
-meas tran thi when iload=ihi cross=last
-let settle = max(tlo, thi)
+let outside = abs(iload - ifinal) gt 0.1*ifinal
+let settle = vecmax(time*outside)
 let settle_us = settle*1e6
 let ramp_settle_us = (settle - v(nramp)[0])*1e6
 echo "settle_us = $&settle_us"

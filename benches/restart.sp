@@ -2,32 +2,40 @@
 *----------------------------------------------------------------------
 .include $ROOT/benches/core_harness.inc
 .include $ROOT/benches/clkgen_start.inc
-.param vstart = 0
 
-* Every bucket and driver node starts at 0 V, as after a long pause in
-* which leakage has emptied them, while out still holds 4.4 V.
+* Every bucket and driver output starts at 0 V, as after a long pause in
+* which leakage has emptied them, while out still holds 4.4 V. The
+* operating point settles the divider, the wells and the logic around
+* them.
 cload out 0 2n
-
 .ic v(out)=4.4
-* the divider has long settled during the pause
-.ic v(xcore.xdiv.st1)=3.416 v(xcore.xdiv.st2)=2.431 v(xcore.xdiv.st3)=1.448
-.ic v(xcore.xdiv.n0)=0.4632 v(xcore.xdiv.n3)=0.4293 v(xcore.xdiv.n7)=0.3911
-.ic v(xcore.xdiv.m67)=0.3911 v(xcore.xdiv.mhi)=0.3911 v(xcore.tap)=0.3911
-.ic v(xcore.xdiv.nm)=0.3667
+.ic v(xcore.xpm0.t1_a)=0 v(xcore.xpm0.t2_a)=0 v(xcore.xpm0.t3_a)=0 v(xcore.xpm0.b1_a)=0 v(xcore.xpm0.b2_a)=0 v(xcore.xpm0.b3_a)=0
+.ic v(xcore.xpm0.t1_b)=0 v(xcore.xpm0.t2_b)=0 v(xcore.xpm0.t3_b)=0 v(xcore.xpm0.b1_b)=0 v(xcore.xpm0.b2_b)=0 v(xcore.xpm0.b3_b)=0
+.ic v(xcore.xpm0.charge_gate_a)=0 v(xcore.xpm0.stack1_gate_a)=0 v(xcore.xpm0.stack2_gate_a)=0 v(xcore.xpm0.charge_gate_b)=0 v(xcore.xpm0.stack1_gate_b)=0 v(xcore.xpm0.stack2_gate_b)=0
+.ic v(xcore.xpm1.t1_a)=0 v(xcore.xpm1.t2_a)=0 v(xcore.xpm1.t3_a)=0 v(xcore.xpm1.b1_a)=0 v(xcore.xpm1.b2_a)=0 v(xcore.xpm1.b3_a)=0
+.ic v(xcore.xpm1.t1_b)=0 v(xcore.xpm1.t2_b)=0 v(xcore.xpm1.t3_b)=0 v(xcore.xpm1.b1_b)=0 v(xcore.xpm1.b2_b)=0 v(xcore.xpm1.b3_b)=0
+.ic v(xcore.xpm1.charge_gate_a)=0 v(xcore.xpm1.stack1_gate_a)=0 v(xcore.xpm1.stack2_gate_a)=0 v(xcore.xpm1.charge_gate_b)=0 v(xcore.xpm1.stack1_gate_b)=0 v(xcore.xpm1.stack2_gate_b)=0
+.ic v(xcore.xpm2.t1_a)=0 v(xcore.xpm2.t2_a)=0 v(xcore.xpm2.t3_a)=0 v(xcore.xpm2.b1_a)=0 v(xcore.xpm2.b2_a)=0 v(xcore.xpm2.b3_a)=0
+.ic v(xcore.xpm2.t1_b)=0 v(xcore.xpm2.t2_b)=0 v(xcore.xpm2.t3_b)=0 v(xcore.xpm2.b1_b)=0 v(xcore.xpm2.b2_b)=0 v(xcore.xpm2.b3_b)=0
+.ic v(xcore.xpm2.charge_gate_a)=0 v(xcore.xpm2.stack1_gate_a)=0 v(xcore.xpm2.stack2_gate_a)=0 v(xcore.xpm2.charge_gate_b)=0 v(xcore.xpm2.stack1_gate_b)=0 v(xcore.xpm2.stack2_gate_b)=0
+.ic v(xcore.xpm3.t1_a)=0 v(xcore.xpm3.t2_a)=0 v(xcore.xpm3.t3_a)=0 v(xcore.xpm3.b1_a)=0 v(xcore.xpm3.b2_a)=0 v(xcore.xpm3.b3_a)=0
+.ic v(xcore.xpm3.t1_b)=0 v(xcore.xpm3.t2_b)=0 v(xcore.xpm3.t3_b)=0 v(xcore.xpm3.b1_b)=0 v(xcore.xpm3.b2_b)=0 v(xcore.xpm3.b3_b)=0
+.ic v(xcore.xpm3.charge_gate_a)=0 v(xcore.xpm3.stack1_gate_a)=0 v(xcore.xpm3.stack2_gate_a)=0 v(xcore.xpm3.charge_gate_b)=0 v(xcore.xpm3.stack1_gate_b)=0 v(xcore.xpm3.stack2_gate_b)=0
 
 * preset levels, checked by meas/warmstart.py
 bstart nstart 0 v = 4.4
 bzero  nzero  0 v = 0
 
-.tran 5n 15u uic
+.tran 5n 10u
 
 .control
-save v(out) v(nstart) v(nzero) v(xcore.xpm0.t3_a) v(xcore.xpm3.b1_b)
+save v(out) v(nstart) v(nzero) v(xcore.xpm0.t3_a) v(xcore.xpm3.charge_gate_b)
 run
 meas tran vlow min v(out)
-meas tran vend find v(out) at=15u
+meas tran vend find v(out) at=10u
 echo "restart_min_v = $&vlow"
 echo "vout_v = $&vend"
-wrdata start.wave v(out) v(nstart) v(xcore.xpm0.t3_a) v(nzero) v(xcore.xpm3.b1_b) v(nzero)
+wrdata start.wave v(out) v(nstart) v(xcore.xpm0.t3_a) v(nzero) v(xcore.xpm3.charge_gate_b) v(nzero)
+wrdata restart.wave v(out)
 .endc
 .end

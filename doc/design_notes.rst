@@ -159,19 +159,14 @@ fragment of one burst as the whole cycle and printed an efficiency of 9.4%
 meas/bursts.py, which merges runs of pump_on closer than 1 us into one
 burst before it picks whole cycles.
 
-19. Ripple at ss, cold
-----------------------
+19. Ripple at ss, cold (cause corrected in note 21)
+--------------------------------------------------
 
-At ss_1v45_m40c the ripple at 20 uA into 2 nF is 99.6 mV against 80 mV
-(regulate, sign-off run), while every other corner gives 40 to 50 mV. Some
-bursts there run about twice as long as the rest, because the comparator
-is slowest at that corner (386 ns on the 8 mV/us ramp in comparator_block)
-and it falls and rises again inside a burst. Attempt 1 sized the speed-up
-capacitor for a tap gain of about 0.2 at high frequency (two 14 um by 14 um
-units) and took the figure over whole bursts, which brought tt_1v55_27c
-from 76 to 43 mV but left ss_1v45_m40c unmet. The next levers are the
-comparator's delay and a cleaner output edge that cannot retrigger inside
-a burst.
+At ss_1v45_m40c the ripple at 20 uA into 2 nF read 99.6 mV against 80 mV
+(regulate, first sign-off run), while every other corner gave 40 to 50 mV.
+This note first put the miss on the comparator's delay (386 ns on the
+8 mV/us ramp) and on chatter inside a burst. Both were real, but neither
+caused the figure. Note 21 gives the cause.
 
 20. Sampling flop missed its input under a loose trtol
 ------------------------------------------------------
@@ -182,3 +177,52 @@ so the pumps ran on and out overshot to 4.60 V. The same deck with the
 default trtol of 7 sampled correctly, and so did clkgen alone with the same
 input edge. The options keep KLU and the looser abstol and vntol, and
 leave trtol at its default.
+
+21. Ripple window held the bench's start
+----------------------------------------
+
+The 99.6 mV of note 19 was the start of the run, not the loop. Every core
+deck took its operating point with the supply source at 0 V and ramped it
+in 1 ns, so every block began unpowered. The first burst came only 5.3 to
+8.5 us later while out drooped by 30 to 82 mV, to 4.418 V at 8.5 us at
+ss_1v45_m40c. The window opened at the first burst after 8 us, which at
+that corner was the recovering burst. From 15 us on, the cycles at every
+corner were steady at 32 to 46 mV peak to peak (4.482 to 4.514 V at
+ss_1v45_m40c). Every core run now starts regulated: the supply holds its
+value in the operating point, clkgen's flops are set to a pause, the
+buckets sit at the levels that the last transfer leaves, out starts 40 mV
+above its setting and the comparator starts off. The run ends on its third
+burst start, and meas/bursts.py fails a window whose first trough lies
+further than one module packet from the later ones.
+
+22. Operating point between the comparator thresholds
+-----------------------------------------------------
+
+The first warm start put out 10 mV above the setting. At tt_1v55_27c that
+lies above the upper threshold, but an idle start 10 mV below the setting
+lay between the thresholds, and the operating point settled with pump_on
+on, so the burst came 0.35 us into the run from a half-switched
+comparator (idle, tt_1v55_27c). pump_on now has an initial condition of
+0 V, and the regulated runs start 40 mV above the setting, beyond the
+upper threshold of a 3-sigma mismatch sample.
+
+23. Netlist measures ran the transient twice
+--------------------------------------------
+
+With .meas lines in the netlist and a .control section, ngspice in batch
+mode ran the whole transient a second time after the control section, and
+the second pass printed a failed measure (module, ss_1v45_m40c). The
+preset check now writes the sample nodes beside their set levels with
+wrdata, and meas/warmstart.py compares them, so no deck holds a netlist
+measure.
+
+24. Restart's first stored point came after the first step
+----------------------------------------------------------
+
+With uic, ngspice stored its first point at 10 ps, when the rectifier had
+already pulled the empty t3 bucket up by 0.3 V, so the preset check read
+0.3 V off (restart, tt_1v55_27c). The restart run now takes its operating
+point with out, every bucket plate and every driver output held by initial
+conditions, which also settles the divider, the wells and the logic
+without the hand-typed divider levels of the earlier deck.
+

@@ -15,6 +15,9 @@ import os
 import sys
 
 LIMIT_MV = 20.0
+
+# a run with uic stores its first point a few picoseconds after t = 0
+FIRST_ROW = 1e-10
 MISSING_NODE = "IC on non-existent node"
 
 
@@ -46,7 +49,7 @@ def preset_offset(path, limit_mv=LIMIT_MV):
         raise StartError(f"{path}: not a number")
     if any(not math.isfinite(value) for value in values):
         raise StartError(f"{path}: not a finite number")
-    if values[0] != 0.0:
+    if values[0] > FIRST_ROW:
         raise StartError(f"{path}: first row at {values[0]:g} s, not at t = 0")
     nodes, levels = values[1::4], values[3::4]
     offset = 1000 * max(abs(node - level) for node, level in zip(nodes, levels))

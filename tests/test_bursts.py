@@ -335,7 +335,7 @@ def test_command_fails_on_a_missing_initial_condition_node(tmp_path, monkeypatch
     ("0 4.54 0 4.54 0 1.55\n", "pairs"),
     ("0 4.54 0 abc 0 1.55 0 1.55\n", "not a number"),
     ("0 nan 0 4.54 0 1.55 0 1.55\n", "finite"),
-    ("1e-9 4.54 1e-9 4.54 1e-9 1.55 1e-9 1.55\n", "not at t = 0"),
+    ("2e-9 4.54 2e-9 4.54 2e-9 1.55 2e-9 1.55\n", "not at t = 0"),
     ("", "pairs"),
 ])
 def test_preset_that_did_not_apply_fails(tmp_path, start, problem):
