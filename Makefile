@@ -4,7 +4,7 @@
 CONFIG ?= signoff/boost.toml
 CORNER ?= tt_1v55_27c
 
-.PHONY: all setup regulate bench test unit signoff pending clean
+.PHONY: all setup regulate bench test unit signoff pending clean layout
 
 all: test
 
@@ -36,6 +36,11 @@ signoff: setup
 pending:
 	@echo "Open items (signoff/pending):"
 	@grep -vE '^\s*(#|$$)' signoff/pending
+
+# drawn pump module: build/layout/pump_module.gds and its .mag cells
+layout:
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pump_module.tcl </dev/null
 
 clean:
 	rm -rf build

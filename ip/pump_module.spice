@@ -50,16 +50,6 @@ xrect_a out t3_b t3_a well_a sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=
 xwell3_a well_a out  t3_a well_a sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xwello_a well_a t3_a out  well_a sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire load
-* b nodes carry the metal 3 bottom plate, 86 fF, which the MIM model leaves out
-cb1_a   b1_a   vss 120f
-cb2_a   b2_a   vss 120f
-cb3_a   b3_a   vss 120f
-ct1_a   t1_a   vss 30f
-ct2_a   t2_a   vss 30f
-ct3_a   t3_a   vss 30f
-cwell_a well_a vss 40f
-
 *======================================================================
 * half b
 *======================================================================
@@ -91,13 +81,4 @@ xdrv2_b vdd vss nstack_b t2_b vdd stack2_gate_b lsdrv
 xrect_b  out    t3_a t3_b well_b sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xwell3_b well_b out  t3_b well_b sky130_fd_pr__pfet_g5v0d10v5 w=4  l=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58
 xwello_b well_b t3_b out  well_b sky130_fd_pr__pfet_g5v0d10v5 w=1  l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
-
-* wire load
-cb1_b   b1_b   vss 120f
-cb2_b   b2_b   vss 120f
-cb3_b   b3_b   vss 120f
-ct1_b   t1_b   vss 30f
-ct2_b   t2_b   vss 30f
-ct3_b   t3_b   vss 30f
-cwell_b well_b vss 40f
 .ends pump_module
