@@ -63,9 +63,6 @@ proc fet {name kind wf l nf x rail face} {
     set D($name,gy)   [expr {$yin + $s * $go}]
     set D($name,rail) $rail
     set D($name,gx)   [expr {[lindex $D($name,cols) 0] - 0.45}]
-    set D($name,rx)   [expr {[lindex $D($name,cols) end] + 0.45}]
-    set D($name,ring) [expr {($nf * $p)/2.0 + ($hv ? 0.67 : 0.57) - 0.025}]
-    set D($name,x)    $x
     # gate bar joining the fingers, run out to the gate pin
     set last [expr {$x + ($nf/2.0 - 0.5) * $p}]
     rect metal1 [expr {$D($name,gx) - 0.2}] [expr {$D($name,gy) - 0.115}] $last [expr {$D($name,gy) + 0.115}]
@@ -107,7 +104,11 @@ proc land {x y t {o v}} {
 }
 proc drop  {name k t} { land [col $name $k] $::D($name,yv) $t }
 proc gdrop {name t}   { land $::D($name,gx) $::D($name,gy) $t h }
-proc rdrop {name t}   { land $::D($name,rx) $::D($name,rail) $t h }
+proc pins {name ties drops gate} {
+    tie $name {*}$ties
+    foreach {k t} $drops { drop $name $k $t }
+    gdrop $name $gate
+}
 proc tx {t x} { lappend ::TX($t) $x }
 proc tracks {} {
     foreach t [array names ::T] {
@@ -181,18 +182,18 @@ track in   in    7.8
 track out  out   8.6
 track x    x     9.4
 
-# pins           source/drain      gate
-tie invn 0;      drop invn 1 inb;  gdrop invn in
-tie pdx 0;       drop pdx 1 x;     gdrop pdx in
-tie keepx 0;     drop keepx 1 x;   gdrop keepx y
-tie keepy 0;     drop keepy 1 y;   gdrop keepy x
-tie pdy 0;       drop pdy 1 y;     gdrop pdy inb
-drop outn 0 lo;  drop outn 1 out;  gdrop outn x
-tie invp 0;      drop invp 1 inb;  gdrop invp in
-tie latx 0;      drop latx 1 x;    gdrop latx y
-tie laty 0;      drop laty 1 y;    gdrop laty x
-tie outp 0 2;    drop outp 1 out;  gdrop outp x
-drop hold 0 lo;  tie hold 1;       drop hold 1 out;  gdrop hold y
+#     device      ties      drops: column track        gate
+pins  invn        0         {1 inb}                    in
+pins  pdx         0         {1 x}                      in
+pins  keepx       0         {1 x}                      y
+pins  keepy       0         {1 y}                      x
+pins  pdy         0         {1 y}                      inb
+pins  outn        {}        {0 lo 1 out}               x
+pins  invp        0         {1 inb}                    in
+pins  latx        0         {1 x}                      y
+pins  laty        0         {1 y}                      x
+pins  outp        {0 2}     {1 out}                    x
+pins  hold        1         {0 lo 1 out}               y
 
 # rails: vss below, vdd and hi above, hold's well is out
 rail 0    -0.5  19.5
@@ -255,27 +256,27 @@ track p2   p2    5.6
 track p1b  p1b   5.6
 track p1   p1    5.6
 
-# pins           source/drain       gate
-tie ckn 0;       drop ckn 1 ckb;    gdrop ckn ck
-tie n1na 0;      drop n1na 1 n1;    gdrop n1na ckb
-tie n1nb 0;      drop n1nb 1 n1;    gdrop n1nb p2
-tie e11n 0;      drop e11n 1 e11;   gdrop e11n n1
-tie e12n 0;      drop e12n 1 e12;   gdrop e12n e11
-tie b1bn 0;      drop b1bn 1 p1b;   gdrop b1bn e12
-tie d11n 0;      drop d11n 1 d11;   gdrop d11n e12
-tie d12n 0;      drop d12n 1 d12;   gdrop d12n d11
-tie d13n 0;      drop d13n 1 d13;   gdrop d13n d12
-tie b1n 0;       drop b1n 1 p1;     gdrop b1n d13
-tie ckp 0;       drop ckp 1 ckb;    gdrop ckp ck
-tie n1pa 0;      drop n1pa 1 n1s;   gdrop n1pa ckb
-drop n1pb 0 n1s; drop n1pb 1 n1;    gdrop n1pb p2
-tie e11p 0;      drop e11p 1 e11;   gdrop e11p n1
-tie e12p 0;      drop e12p 1 e12;   gdrop e12p e11
-tie b1bp 0;      drop b1bp 1 p1b;   gdrop b1bp e12
-tie d11p 0;      drop d11p 1 d11;   gdrop d11p e12
-tie d12p 0;      drop d12p 1 d12;   gdrop d12p d11
-tie d13p 0;      drop d13p 1 d13;   gdrop d13p d12
-tie b1p 0;       drop b1p 1 p1;     gdrop b1p d13
+#     device      ties      drops: column track        gate
+pins  ckn         0         {1 ckb}                    ck
+pins  n1na        0         {1 n1}                     ckb
+pins  n1nb        0         {1 n1}                     p2
+pins  e11n        0         {1 e11}                    n1
+pins  e12n        0         {1 e12}                    e11
+pins  b1bn        0         {1 p1b}                    e12
+pins  d11n        0         {1 d11}                    e12
+pins  d12n        0         {1 d12}                    d11
+pins  d13n        0         {1 d13}                    d12
+pins  b1n         0         {1 p1}                     d13
+pins  ckp         0         {1 ckb}                    ck
+pins  n1pa        0         {1 n1s}                    ckb
+pins  n1pb        {}        {0 n1s 1 n1}               p2
+pins  e11p        0         {1 e11}                    n1
+pins  e12p        0         {1 e12}                    e11
+pins  b1bp        0         {1 p1b}                    e12
+pins  d11p        0         {1 d11}                    e12
+pins  d12p        0         {1 d12}                    d11
+pins  d13p        0         {1 d13}                    d12
+pins  b1p         0         {1 p1}                     d13
 rail 0     -0.8  41.9
 rail 11.5  -0.3  41.9
 tx ck -1.5; tx ck -1.0; tx p2 2.5; tx p1 42.5; tx p1b 23.5; tx e11 15.6; tx d11 30.6
@@ -322,24 +323,25 @@ track p1x  p1    19.8
 track p2b  p2b   19.8
 track p2x  p2    19.8
 
-tie n2na 0;      drop n2na 1 n2;    gdrop n2na ckx
-tie n2nb 0;      drop n2nb 1 n2;    gdrop n2nb p1x
-tie e21n 0;      drop e21n 1 e21;   gdrop e21n n2
-tie e22n 0;      drop e22n 1 e22;   gdrop e22n e21
-tie b2bn 0;      drop b2bn 1 p2b;   gdrop b2bn e22
-tie d21n 0;      drop d21n 1 d21;   gdrop d21n e22
-tie d22n 0;      drop d22n 1 d22;   gdrop d22n d21
-tie d23n 0;      drop d23n 1 d23;   gdrop d23n d22
-tie b2n 0;       drop b2n 1 p2x;    gdrop b2n d23
-tie n2pa 0;      drop n2pa 1 n2s;   gdrop n2pa ckx
-drop n2pb 0 n2s; drop n2pb 1 n2;    gdrop n2pb p1x
-tie e21p 0;      drop e21p 1 e21;   gdrop e21p n2
-tie e22p 0;      drop e22p 1 e22;   gdrop e22p e21
-tie b2bp 0;      drop b2bp 1 p2b;   gdrop b2bp e22
-tie d21p 0;      drop d21p 1 d21;   gdrop d21p e22
-tie d22p 0;      drop d22p 1 d22;   gdrop d22p d21
-tie d23p 0;      drop d23p 1 d23;   gdrop d23p d22
-tie b2p 0;       drop b2p 1 p2x;    gdrop b2p d23
+#     device      ties      drops: column track        gate
+pins  n2na        0         {1 n2}                     ckx
+pins  n2nb        0         {1 n2}                     p1x
+pins  e21n        0         {1 e21}                    n2
+pins  e22n        0         {1 e22}                    e21
+pins  b2bn        0         {1 p2b}                    e22
+pins  d21n        0         {1 d21}                    e22
+pins  d22n        0         {1 d22}                    d21
+pins  d23n        0         {1 d23}                    d22
+pins  b2n         0         {1 p2x}                    d23
+pins  n2pa        0         {1 n2s}                    ckx
+pins  n2pb        {}        {0 n2s 1 n2}               p1x
+pins  e21p        0         {1 e21}                    n2
+pins  e22p        0         {1 e22}                    e21
+pins  b2bp        0         {1 p2b}                    e22
+pins  d21p        0         {1 d21}                    e22
+pins  d22p        0         {1 d22}                    d21
+pins  d23p        0         {1 d23}                    d22
+pins  b2p         0         {1 p2x}                    d23
 rail 25.0  2.5   42.3
 rail 13.4  -0.6  42.3
 tx ckx 42.5; tx p1x -1.0; tx p2x 39.0; tx p2b 23.5; tx e21 15.6; tx d21 30.6
@@ -355,20 +357,20 @@ vw metal3 28.5 0 -2.3;     stack 28.5 0 2
 #----------------------------------------------------------------------
 # links between the chains, cap top plates, rails and ports
 #----------------------------------------------------------------------
-#   net  x      y0     y1
-foreach {net x y0 y1} {
-    ck   -1.0   5.6    19.0
-    p1   42.5   5.6    19.8
-    p2   2.5    5.6    19.8
-    e11  15.6   -6.0   4.8
-    d11  30.6   -5.0   4.8
-    e21  25.9   31.0   20.6
-    d21  10.9   30.0   20.6
-    p1b  23.5   5.6    -12.0
-    p2b  18.0   19.8   38.0
+#   net  x      y0     y1     vias at y0 y1
+foreach {net x y0 y1 v0 v1} {
+    ck   -1.0   5.6    19.0   1  1
+    p1   42.5   5.6    19.8   1  1
+    p2   2.5    5.6    19.8   1  1
+    e11  15.6   -6.0   4.8    0  1
+    d11  30.6   -5.0   4.8    0  1
+    e21  25.9   31.0   20.6   0  1
+    d21  10.9   30.0   20.6   0  1
+    p1b  23.5   5.6    -12.0  1  0
+    p2b  18.0   19.8   38.0   1  0
 } {
     vw metal4 $x $y0 $y1 0.6
-    foreach y [list $y0 $y1] { if {$y > -7 && $y < 32 && $net ni {e11 d11 e21 d21} || $y > 4 && $y < 22} { via 3 $x $y } }
+    if {$v0} { via 3 $x $y0 };  if {$v1} { via 3 $x $y1 }
 }
 vw metal1 0.0 11.5 13.4 0.3
 vw metal2 -0.8 0 25.0
@@ -478,19 +480,19 @@ proc half {h m gt gto yc} {
     track out        out            168.3
     track t3x        t3x_$h         $gt
 
-    # pins            source/drain                     gate
-    tie bot1n_$h 0;   drop bot1n_$h 1 b1;              gdrop bot1n_$h ch0
-    tie bot1p_$h 0;   drop bot1p_$h 1 b1;              gdrop bot1p_$h ns0
-    tie bot2_$h 0 2 4; drop bot2_$h 1 b2; drop bot2_$h 3 b2;  gdrop bot2_$h ch1
-    drop chg1_$h 0 t1; drop chg1_$h 2 t1; drop chg1_$h 1 vd1; gdrop chg1_$h cg1
-    tie stk1_$h 0 2 4; drop stk1_$h 4 t1; drop stk1_$h 1 b2; drop stk1_$h 3 b2; gdrop stk1_$h sg1
-    tie bot3_$h 0 2 4; drop bot3_$h 1 b3; drop bot3_$h 3 b3;  gdrop bot3_$h ch2
-    drop chg2_$h 0 t2; drop chg2_$h 2 t2; drop chg2_$h 1 vd2; gdrop chg2_$h cg2
-    tie stk2_$h 0 2 4; drop stk2_$h 4 t2; drop stk2_$h 1 b3; drop stk2_$h 3 b3; gdrop stk2_$h sg2
-    drop chg3_$h 0 t3; drop chg3_$h 2 t3; drop chg3_$h 1 vd3; gdrop chg3_$h cg3
-    drop rect_$h 0 t3; drop rect_$h 2 t3; drop rect_$h 4 t3; drop rect_$h 1 out; drop rect_$h 3 out; gdrop rect_$h t3x
-    tie well3_$h 0 2;  drop well3_$h 1 t3;            gdrop well3_$h out
-    tie wello_$h 0;    drop wello_$h 1 out;           gdrop wello_$h t3
+    #     device      ties      drops: column track        gate
+    pins  bot1n_$h    0         {1 b1}                     ch0
+    pins  bot1p_$h    0         {1 b1}                     ns0
+    pins  bot2_$h     {0 2 4}   {1 b2 3 b2}                ch1
+    pins  chg1_$h     {}        {0 t1 2 t1 1 vd1}          cg1
+    pins  stk1_$h     {0 2 4}   {4 t1 1 b2 3 b2}           sg1
+    pins  bot3_$h     {0 2 4}   {1 b3 3 b3}                ch2
+    pins  chg2_$h     {}        {0 t2 2 t2 1 vd2}          cg2
+    pins  stk2_$h     {0 2 4}   {4 t2 1 b3 3 b3}           sg2
+    pins  chg3_$h     {}        {0 t3 2 t3 1 vd3}          cg3
+    pins  rect_$h     {}        {0 t3 2 t3 4 t3 1 out 3 out} t3x
+    pins  well3_$h    {0 2}     {1 t3}                     out
+    pins  wello_$h    0         {1 out}                    t3
 
     # ground rails and the well strap
     rail -45.0   -100   -73.5;   stack -74.0 -45.0 3
@@ -522,8 +524,7 @@ proc half {h m gt gto yc} {
     tx out 0.0;   via 3 0.0 168.3
     tracks
 
-    # driver ports: net, port y, trunk x
-    #      drv1          drv2            drvc
+    # driver ports into the trunks:  port y, trunk x
     foreach {y x} {
         14.0 -74.0   19.4 -74.0   21.8 -67.0   28.2 -71.0
         81.5 -74.0   86.9 -71.0   89.3 -67.0   95.7 -71.0
@@ -559,21 +560,21 @@ lab well_b metal1 22 162.0
 set M -1
 cell phasegen xphase -20.75 -30.0
 set M 1
-#     net         y       x0      x1     trunk vias
-foreach {y x0 x1} {
-      -14.0   -21.75  -68.5
-      -14.0    18.25   68.5
-        7.6     2.75  -67.0
-      -41.6    -2.75   67.0
-     -17.55   20.75   71.0
-      -30.0    21.55   74.0
-      -45.0   -74.0    74.0
-      -44.0   -71.0    71.0
+#   net        y       x0      x1     vias at x0 x1
+foreach {net y x0 x1 v0 v1} {
+    charge_a   -14.0   -21.75  -68.5  1  1
+    charge_b   -14.0   18.25   68.5   1  1
+    nstack_a   7.6     2.75    -67.0  1  1
+    nstack_b   -41.6   -2.75   67.0   1  1
+    vdd        -17.55  20.75   71.0   0  1
+    vss        -30.0   21.55   74.0   0  1
+    vss        -45.0   -74.0   74.0   1  1
+    vdd        -44.0   -71.0   71.0   1  1
+    ck         -24.4   22.25   26.0   0  0
 } {
     hw metal3 $y $x0 $x1
-    foreach x [list $x0 $x1] { if {abs(abs($x) - 20.75) > 1.0 || $y == -14.0} { via 3 $x $y } }
+    if {$v0} { via 3 $x0 $y };  if {$v1} { via 3 $x1 $y }
 }
-hw metal3 -24.4 22.25 26.0
 vw metal4 0.0 168.3 175.5 0.6
 
 #----------------------------------------------------------------------
