@@ -4,7 +4,7 @@
 CONFIG ?= signoff/boost.toml
 CORNER ?= tt_1v55_27c
 
-.PHONY: all setup regulate bench test unit signoff pending clean layout
+.PHONY: all setup regulate bench test unit signoff pending clean layout layout-png
 
 all: test
 
@@ -41,6 +41,10 @@ pending:
 layout:
 	rm -rf build/layout
 	magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pump_module.tcl </dev/null
+
+# picture of the drawn module for the documentation
+layout-png: layout
+	$$PYTHON_EXE layout/plot_layout.py
 
 clean:
 	rm -rf build

@@ -1,14 +1,10 @@
 #======================================================================
-# pump_module.tcl  placement and wiring of the pump module
+# pump_module.tcl  pump module layout from the kit's generators
 #======================================================================
-# Batch run from the project's root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pump_module.tcl
-# Writes build/layout/pump_module.gds and the .mag cells beside it.
-#
-# Devices come from the kit's generators. Each sits in its own guard ring,
-# its gates facing a routing channel between an NMOS row and a PMOS row.
-# Pins drop on metal 2 to metal 3 tracks in the channel; metal 4 carries
-# the module's trunks and the bucket straps. x is mirrored for half b.
+# Every device sits in its own guard ring with its gates facing a channel
+# between an NMOS row and a PMOS row. Pins drop on metal 2 to metal 3
+# tracks; metal 4 carries the trunks and the bucket straps. Coordinates
+# are in um, and x is mirrored for half b.
 
 file mkdir build/layout
 cd build/layout
@@ -33,12 +29,14 @@ proc via {n x y} {
 proc hw {layer y x0 x1 {w 0.4}} { rect $layer [expr {min($x0,$x1)-$w/2}] [expr {$y-$w/2}] [expr {max($x0,$x1)+$w/2}] [expr {$y+$w/2}] }
 proc vw {layer x y0 y1 {w 0.4}} { rect $layer [expr {$x-$w/2}] [expr {min($y0,$y1)-$w/2}] [expr {$x+$w/2}] [expr {max($y0,$y1)+$w/2}] }
 
-# fet NAME KIND WF L NF X RAIL FACE
-# KIND n1 p1 (1.8 V) n5 p5 (g5v0d10v5); WF is the finger width, so W = NF * WF.
-# FACE up: gates above the fingers, guard-ring strap (the rail) below; dn: mirrored.
+# MOS from the generator
+# The generator's w is the finger width, so W = nf * wf. A device faces up
+# with its gates above the fingers and its guard-ring strap (the rail)
+# below, or down, mirrored.
 array set KIND {n1 nfet_01v8 p1 pfet_01v8 n5 nfet_g5v0d10v5 p5 pfet_g5v0d10v5}
 proc fet {name kind wf l nf x rail face} {
     global D M
+    # offsets of fingers, gate pads and ring read off the generator's cells
     set hv [string match ?5 $kind]; set isn [string match n? $kind]
     set s  [expr {$face eq "up" ? 1 : -1}]
     set p  [expr {max($l + 0.29, 0.44)}]
@@ -63,11 +61,11 @@ proc fet {name kind wf l nf x rail face} {
     set D($name,gy)   [expr {$yin + $s * $go}]
     set D($name,rail) $rail
     set D($name,gx)   [expr {[lindex $D($name,cols) 0] - 0.45}]
-    # gate bar joining the fingers, run out to the gate pin
+    # gate bar out to the gate pin
     set last [expr {$x + ($nf/2.0 - 0.5) * $p}]
     rect metal1 [expr {$D($name,gx) - 0.2}] [expr {$D($name,gy) - 0.115}] $last [expr {$D($name,gy) + 0.115}]
 }
-# mim NAME W L NX NY X Y: a cap_mim_m3_1 array, origin at (X, Y), flipped with x
+# MIM array from the generator
 proc mim {name w l nx ny x y} {
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l nx $nx ny $ny
@@ -79,17 +77,17 @@ proc mim {name w l nx ny x y} {
     select clear
 }
 proc col {name k} { lindex $::D($name,cols) $k }
-# tie: finger column k to the guard-ring strap
+# finger columns to the rail
 proc tie {name args} {
     foreach k $args {
         set x [col $name $k]
         rect metal1 [expr {$x-0.115}] $::D($name,yout) [expr {$x+0.115}] $::D($name,rail)
     }
 }
-# rail: a strap joining guard rings, from x0 to x1
+# strap joining guard rings
 proc rail {y x0 x1} { rect metal1 $x0 [expr {$y-0.115}] $x1 [expr {$y+0.115}] }
 
-# tracks: metal 3 lines in a channel, drawn over the pins that land on them
+# metal 3 tracks, drawn over the pins landed on them
 proc track {t net y} { set ::T($t) [list $net $y]; set ::TX($t) {} }
 proc land {x y t {o v}} {
     set ty [lindex $::T($t) 1]
@@ -120,21 +118,21 @@ proc tracks {} {
     }
     array unset ::T; array unset ::TX
 }
-# stack: metal 1 up to metal 3 (2) or metal 4 (3) at one point
+# via stack up to metal 3 or 4
 proc stack {x y top} {
     rect metal1 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
     via 1 $x $y; rect metal2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]; via 2 $x $y
     rect metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
     if {$top > 2} { via 3 $x $y; rect metal4 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}] }
 }
-# pin: a labelled port on metal
+# labelled port
 proc pin {net layer x y} {
     set x [expr {$::M * $x + $::OX}]
     box values [u [expr {$x-0.2}]] [u [expr {$y-0.2}]] [u [expr {$x+0.2}]] [u [expr {$y+0.2}]]
     label $net FreeSans 0.3 0 0 0 c $layer
     port make
 }
-# check: drops and tracks of different nets must not touch
+# drops and tracks of different nets must not touch
 proc check {cell} {
     set n 0
     foreach a $::DROPS {
@@ -400,52 +398,55 @@ proc cell {c name x y} {
     identify $name
     select clear
 }
-# trunks of each half, metal 4:  net  x  width  y0  y1
+# trunks of each half, metal 4
+#   net       x      width  y0     y1
 set TRUNKS {
-    vss       -74.0  2.0  -45.0  160.0
-    vdd       -71.0  2.0  -44.0  166.7
-    charge    -68.5  1.0  -38.2  147.8
-    nstack    -67.0  1.0  -41.6  89.3
-    cgate     -65.5  1.0  33.3   165.9
+    vss       -42.0  2.0    -45.0  160.0
+    vdd       -39.0  2.0    -44.0  166.7
+    charge    -36.5  1.0    -38.2  147.8
+    nstack    -35.0  1.0    -41.6  89.3
+    cgate     -33.5  1.0    33.3   165.9
 }
 
 proc half {h m gt gto yc} {
     set ::M $m
     #------------------------------------------------------------------
-    # buckets of half h, top plate strap above, bottom plate strap below
+    # buckets of half h
     #------------------------------------------------------------------
     #   name       w    l    nx  ny  x      y
-    mim cap1_$h    30   30   4   2   -170   0
-    mim cap2_$h    30   30   4   2   -170   67.5
-    mim cap3_$h    30   30   4   2   -170   135
+    mim cap1_$h    30   30   4   2   -138   0
+    mim cap2_$h    30   30   4   2   -138   67.5
+    mim cap3_$h    30   30   4   2   -138   135
+
+    # top plate straps above, bottom plate straps below
     foreach y {0 67.5 135} {
-        foreach dx {-50.32 -17.26 15.80 48.86} { rect metal4 [expr {-170+$dx-0.26}] [expr {$y+31.5}] [expr {-170+$dx+0.26}] [expr {$y+32.5}] }
-        foreach dx {-33.92 -0.86 32.20 65.26}  { rect metal4 [expr {-170+$dx-0.26}] [expr {$y-32.5}] [expr {-170+$dx+0.26}] [expr {$y-31.5}] }
-        rect metal4 -220.58 [expr {$y+32}] -102.7 [expr {$y+33}]
-        rect metal4 -204.18 [expr {$y-33}] -101.5 [expr {$y-32}]
+        foreach dx {-50.32 -17.26 15.80 48.86} { vw metal4 [expr {-138 + $dx}] [expr {$y + 31.76}] [expr {$y + 32.24}] 0.52 }
+        foreach dx {-33.92 -0.86 32.20 65.26}  { vw metal4 [expr {-138 + $dx}] [expr {$y - 32.24}] [expr {$y - 31.76}] 0.52 }
+        rect metal4 -188.58 [expr {$y + 32}] -70.7 [expr {$y + 33}]
+        rect metal4 -172.18 [expr {$y - 33}] -69.5 [expr {$y - 32}]
     }
 
     #------------------------------------------------------------------
     # switches of half h, one group at each bucket edge
     #------------------------------------------------------------------
     #   name       kind wf    l     nf  x      rail    face
-    fet bot1n_$h   n1   4     0.15  1   -96    -45.0   up
-    fet bot1p_$h   p1   12    0.15  1   -96    -23.4   dn
-    fet bot2_$h    n5   3     0.5   4   -98    25.0    up
-    fet chg1_$h    n5   4     0.5   2   -92    25.0    up
-    fet stk1_$h    p5   3     0.5   4   -96    40.4    dn
-    fet bot3_$h    n5   3     0.5   4   -98    92.5    up
-    fet chg2_$h    n5   4     0.5   2   -92    92.5    up
-    fet stk2_$h    p5   3     0.5   4   -96    107.9   dn
-    fet chg3_$h    n5   4     0.5   2   -92    160.0   up
+    fet bot1n_$h   n1   4     0.15  1   -64    -45.0   up
+    fet bot1p_$h   p1   12    0.15  1   -64    -23.4   dn
+    fet bot2_$h    n5   3     0.5   4   -66    25.0    up
+    fet chg1_$h    n5   4     0.5   2   -60    25.0    up
+    fet stk1_$h    p5   3     0.5   4   -64    40.4    dn
+    fet bot3_$h    n5   3     0.5   4   -66    92.5    up
+    fet chg2_$h    n5   4     0.5   2   -60    92.5    up
+    fet stk2_$h    p5   3     0.5   4   -64    107.9   dn
+    fet chg3_$h    n5   4     0.5   2   -60    160.0   up
 
     #------------------------------------------------------------------
     # drivers of half h, ports facing the trunks
     #------------------------------------------------------------------
     #      cell   name      x     y
-    cell   lsdrv  drv1_$h   -60   14.0
-    cell   lsdrv  drv2_$h   -60   81.5
-    cell   lsdrv  drvc_$h   -60   140.0
+    cell   lsdrv  drv1_$h   -28   14.0
+    cell   lsdrv  drv2_$h   -28   81.5
+    cell   lsdrv  drvc_$h   -28   140.0
 
     #------------------------------------------------------------------
     # rectifier and well switches of half h
@@ -494,54 +495,87 @@ proc half {h m gt gto yc} {
     pins  well3_$h    {0 2}     {1 t3}                     out
     pins  wello_$h    0         {1 out}                    t3
 
-    # ground rails and the well strap
-    rail -45.0   -100   -73.5;   stack -74.0 -45.0 3
-    rail -23.4   -100   -70.5;   stack -71.0 -23.4 3
-    rail 25.0    -101   -73.5;   stack -74.0 25.0 3
-    rail 92.5    -101   -73.5;   stack -74.0 92.5 3
-    rail 160.0   -94    -73.5;   stack -74.0 160.0 3
+    # guard-ring rails and the rectifier well
+    rail -45.0   -68    -41.5;   stack -42.0 -45.0 3
+    rail -23.4   -68    -38.5;   stack -39.0 -23.4 3
+    rail 25.0    -69    -41.5;   stack -42.0 25.0 3
+    rail 92.5    -69    -41.5;   stack -42.0 92.5 3
+    rail 160.0   -62    -41.5;   stack -42.0 160.0 3
     rail 162.0   -23    -4.5
 
-    # bucket straps down to the tracks
-    vw metal4 -102.0 -32.5 -39.0 0.6;  via 3 -102.0 -39.0;  tx b1 -102.0
-    via 3 -103.0 32.5;          tx t1 -103.0
-    via 3 -102.0 35.0;          tx b2 -102.0
-    via 3 -103.0 100.0;         tx t2 -103.0
-    via 3 -102.0 102.5;         tx b3 -102.0
-    via 3 -103.0 167.5;         tx t3 -103.0
+    # bucket straps
+    vw metal4 -70.0 -32.5 -39.0 0.6;  via 3 -70.0 -39.0;  tx b1 -70.0
+    via 3 -71.0 32.5;                 tx t1 -71.0
+    via 3 -70.0 35.0;                 tx b2 -70.0
+    via 3 -71.0 100.0;                tx t2 -71.0
+    via 3 -70.0 102.5;                tx b3 -70.0
+    via 3 -71.0 167.5;                tx t3 -71.0
 
     # tracks into the trunks
-    foreach {t x} {ch0 -68.5 ns0 -67.0 ch1 -68.5 cg1 -65.5 vd1 -71.0 ch2 -68.5 cg2 -65.5 vd2 -71.0 cg3 -65.5 vd3 -71.0} {
-        tx $t $x; via 3 $x [lindex $::T($t) 1]
-    }
-    # tracks to the drivers: rail, stack gate, and t2 on to the other half
-    tx t1 -63.5;  jog -63.5 32.5  29.4
-    tx sg1 -62.5; jog -62.5 35.8  22.6
-    tx t2 -30.0;  jog -63.5 100.0 96.9;  via 3 -30.0 100.0
-    vw metal4 -30.0 100.0 $yc 0.6;  via 3 -30.0 $yc;  hw metal3 $yc -30.0 63.5;  jog 63.5 $yc 155.4;  hw metal3 155.4 63.5 61.0
-    tx sg2 -62.5; jog -62.5 103.3 90.1
-    tx t3 -3.0;   jog -3.0 167.5 $gto;  tx t3x 3.0
-    tx out 0.0;   via 3 0.0 168.3
+    #        track  trunk x
+    foreach {t      x} {
+             ch0    -36.5
+             ns0    -35.0
+             ch1    -36.5
+             cg1    -33.5
+             vd1    -39.0
+             ch2    -36.5
+             cg2    -33.5
+             vd2    -39.0
+             cg3    -33.5
+             vd3    -39.0
+    } { tx $t $x; via 3 $x [lindex $::T($t) 1] }
+
+    # driver rails and stack gates
+    tx t1  -31.5;  jog -31.5 32.5  29.4
+    tx sg1 -30.5;  jog -30.5 35.8  22.6
+    tx t2  -31.5;  jog -31.5 100.0 96.9
+    tx sg2 -30.5;  jog -30.5 103.3 90.1
+
+    # t2 to the charge driver of the other half
+    tx t2 -1.0;  jog -1.0 100.0 $yc;  jog 31.5 $yc 155.4
+    hw metal3 $yc -1.0 31.5;  hw metal3 155.4 31.5 29.0
+
+    # t3 to the other rectifier's gate, and out
+    tx t3 -3.0;  jog -3.0 167.5 $gto;  tx t3x 3.0
+    tx out 0.0;  via 3 0.0 168.3
     tracks
 
-    # driver ports into the trunks:  port y, trunk x
-    foreach {y x} {
-        14.0 -74.0   19.4 -74.0   21.8 -67.0   28.2 -71.0
-        81.5 -74.0   86.9 -71.0   89.3 -67.0   95.7 -71.0
-        140.0 -74.0  145.4 -71.0  147.8 -68.5  148.6 -65.5  154.2 -71.0
-    } { hw metal3 $y $x -61.0; via 3 $x $y }
-    hw metal3 29.4 -63.5 -61.0
-    hw metal3 22.6 -62.5 -61.0
-    hw metal3 96.9 -63.5 -61.0
-    hw metal3 90.1 -62.5 -61.0
+    # driver ports into the trunks
+    #        port y  trunk x
+    foreach {y       x} {
+             14.0    -42.0
+             19.4    -42.0
+             21.8    -35.0
+             28.2    -39.0
+             81.5    -42.0
+             86.9    -39.0
+             89.3    -35.0
+             95.7    -39.0
+             140.0   -42.0
+             145.4   -39.0
+             147.8   -36.5
+             148.6   -33.5
+             154.2   -39.0
+    } { hw metal3 $y $x -29.0; via 3 $x $y }
+    hw metal3 29.4 -31.5 -29.0
+    hw metal3 22.6 -30.5 -29.0
+    hw metal3 96.9 -31.5 -29.0
+    hw metal3 90.1 -30.5 -29.0
 
     # trunks
     foreach {net x w y0 y1} $::TRUNKS { vw metal4 $x $y0 $y1 $w }
 
-    # labels of the bucket nodes
-    foreach {net x y} {b1 -101.5 -32.5 b2 -101.5 35.0 b3 -101.5 102.5 t1 -103 32.5 t2 -103 100 t3 -103 167.5 } {
-        lab ${net}_$h metal4 $x $y
-    }
+    # bucket node labels
+    #        net  x       y
+    foreach {net  x       y} {
+             b1   -69.5   -32.5
+             b2   -69.5   35.0
+             b3   -69.5   102.5
+             t1   -71.0   32.5
+             t2   -71.0   100.0
+             t3   -71.0   167.5
+    } { lab ${net}_$h metal4 $x $y }
     set ::M 1
 }
 
@@ -562,14 +596,14 @@ cell phasegen xphase -20.75 -30.0
 set M 1
 #   net        y       x0      x1     vias at x0 x1
 foreach {net y x0 x1 v0 v1} {
-    charge_a   -14.0   -21.75  -68.5  1  1
-    charge_b   -14.0   18.25   68.5   1  1
-    nstack_a   7.6     2.75    -67.0  1  1
-    nstack_b   -41.6   -2.75   67.0   1  1
-    vdd        -17.55  20.75   71.0   0  1
-    vss        -30.0   21.55   74.0   0  1
-    vss        -45.0   -74.0   74.0   1  1
-    vdd        -44.0   -71.0   71.0   1  1
+    charge_a   -14.0   -21.75  -36.5  1  1
+    charge_b   -14.0   18.25   36.5   1  1
+    nstack_a   7.6     2.75    -35.0  1  1
+    nstack_b   -41.6   -2.75   35.0   1  1
+    vdd        -17.55  20.75   39.0   0  1
+    vss        -30.0   21.55   42.0   0  1
+    vss        -45.0   -42.0   42.0   1  1
+    vdd        -44.0   -39.0   39.0   1  1
     ck         -24.4   22.25   26.0   0  0
 } {
     hw metal3 $y $x0 $x1
@@ -580,8 +614,8 @@ vw metal4 0.0 168.3 175.5 0.6
 #----------------------------------------------------------------------
 # ports
 #----------------------------------------------------------------------
-pin vss metal4 -74.0 -45.0
-pin vdd metal4 -71.0 -44.0
+pin vss metal4 -42.0 -45.0
+pin vdd metal4 -39.0 -44.0
 pin ck  metal3 26.0  -24.4
 pin out metal4 0.0   175.0
 check pump_module
