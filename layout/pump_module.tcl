@@ -150,7 +150,7 @@ proc check {cell} {
         }
     }
     set ::DROPS {}; set ::SEGS {}
-    return $n
+    if {$n > 0} { error "$cell: $n clashes" }
 }
 set DROPS {}; set SEGS {}
 
