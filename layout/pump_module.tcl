@@ -9,6 +9,7 @@
 file mkdir build/layout
 cd build/layout
 drc off
+units internal
 snap internal
 
 #----------------------------------------------------------------------
@@ -572,9 +573,9 @@ proc half {h m gt gto yc} {
              b1   -69.5   -32.5
              b2   -69.5   35.0
              b3   -69.5   102.5
-             t1   -71.0   32.5
-             t2   -71.0   100.0
-             t3   -71.0   167.5
+             t1   -72.5   32.5
+             t2   -72.5   100.0
+             t3   -72.5   167.5
     } { lab ${net}_$h metal4 $x $y }
     set ::M 1
 }
@@ -620,6 +621,7 @@ pin ck  metal3 26.0  -24.4
 pin out metal4 0.0   175.0
 check pump_module
 save pump_module
+cellname delete (UNNAMED)
 writeall force
 gds write pump_module.gds
 cd ../..
