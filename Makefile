@@ -1,8 +1,9 @@
 #----------------------------------------------------------------------
 # Makefile  sign-off runs and benches of the boost supply
 #----------------------------------------------------------------------
-CONFIG ?= signoff/boost.toml
-CORNER ?= tt_1v55_27c
+CONFIG  ?= signoff/boost.toml
+CORNER  ?= tt_1v55_27c
+CONFIGS  = signoff/pump_module.toml signoff/boost.toml
 
 .PHONY: all setup regulate bench test unit signoff pending clean layout layout-png
 
@@ -10,28 +11,29 @@ all: test
 
 # tools the project needs, checked before anything runs
 setup:
-	@for tool in signoff ngspice python3; do \
+	@for tool in signoff ngspice magic python3; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 	@test -d "$$PDK_ROOT/sky130A/libs.tech/combined" || { echo "PDK_ROOT has no sky130A"; exit 1; }
-	signoff validate $(CONFIG)
+	for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
 # main job: the regulate bench at typical, figures printed
-regulate: setup
+regulate: setup layout
 	signoff sim $(CONFIG) regulate --corner $(CORNER) --samples 0 --at code=7
 
 # any one bench at one corner, for example make bench BENCH=startup
-bench: setup
+bench: setup layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-# measurement tests, the whole sign-off, then the open items
+# measurement tests, the layout, the whole sign-off, then the open items
 test: unit signoff pending
 
 unit:
 	python3 -m pytest -q tests
 
-signoff: setup
-	signoff run $(CONFIG)
+# every configuration in signoff/, each whole; both run before the verdict
+signoff: setup layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -95,74 +95,36 @@ vsuboutb suboutb 0 -1
 .ic v(xrestart.charge_gate_a)=0 v(xrestart.stack1_gate_a)=0 v(xrestart.stack2_gate_a)=0
 .ic v(xrestart.charge_gate_b)=0 v(xrestart.stack1_gate_b)=0 v(xrestart.stack2_gate_b)=0
 
+* regulation: the burst module starts in a pause with ck high, so half b
+* has just stacked into out and half a sits charged
+.param vstep = {(4.5 - vdd)/3}
+.ic v(xburst.b1_b)={vdd}  v(xburst.t1_b)={vdd+vstep}    v(xburst.b2_b)={vdd+vstep}
+.ic v(xburst.t2_b)={vdd+2*vstep}  v(xburst.b3_b)={vdd+2*vstep}  v(xburst.t3_b)=4.5
+.ic v(xburst.b1_a)=0  v(xburst.b2_a)=0  v(xburst.b3_a)=0
+.ic v(xburst.t1_a)={vdd}  v(xburst.t2_a)={vdd}  v(xburst.t3_a)={vdd}
+
+* Run with --at extracted=0 to simulate the schematic, whose inner node
+* names differ.
+.param extracted = 1
+bextracted nextracted 0 v = {extracted}
+
 * Gear integration, because trapezoidal ringing after the driver edges
 * inflates the oxide maxima below by a few hundred millivolts.
 .options method=gear
 .tran 5n 10u
 
-* nodes of the three modules, all used by the oxide check
-.save v(out_load) v(out_open) v(out_restart) v(xload.b1_a) v(xload.b1_b) v(xload.b2_a)
-+ v(xload.b2_b) v(xload.b3_a) v(xload.b3_b) v(xload.charge_a) v(xload.charge_b)
-+ v(xload.charge_gate_a) v(xload.charge_gate_b) v(xload.nstack_a) v(xload.nstack_b)
-+ v(xload.stack1_gate_a) v(xload.stack1_gate_b) v(xload.stack2_gate_a) v(xload.stack2_gate_b)
-+ v(xload.t1_a) v(xload.t1_b) v(xload.t2_a) v(xload.t2_b) v(xload.t3_a) v(xload.t3_b)
-+ v(xload.well_a) v(xload.well_b) v(xload.xdrv1_a.inb) v(xload.xdrv1_a.x) v(xload.xdrv1_a.y)
-+ v(xload.xdrv1_b.inb) v(xload.xdrv1_b.x) v(xload.xdrv1_b.y) v(xload.xdrv2_a.inb)
-+ v(xload.xdrv2_a.x) v(xload.xdrv2_a.y) v(xload.xdrv2_b.inb) v(xload.xdrv2_b.x)
-+ v(xload.xdrv2_b.y) v(xload.xdrvc_a.inb) v(xload.xdrvc_a.x) v(xload.xdrvc_a.y)
-+ v(xload.xdrvc_b.inb) v(xload.xdrvc_b.x) v(xload.xdrvc_b.y) v(xload.xphase.ckb)
-+ v(xload.xphase.d11) v(xload.xphase.d12) v(xload.xphase.d13) v(xload.xphase.d21)
-+ v(xload.xphase.d22) v(xload.xphase.d23) v(xload.xphase.e11) v(xload.xphase.e12)
-+ v(xload.xphase.e21) v(xload.xphase.e22) v(xload.xphase.n1) v(xload.xphase.n1s)
-+ v(xload.xphase.n2) v(xload.xphase.n2s) v(xopen.b1_a) v(xopen.b1_b) v(xopen.b2_a)
-+ v(xopen.b2_b) v(xopen.b3_a) v(xopen.b3_b) v(xopen.charge_a) v(xopen.charge_b)
-+ v(xopen.charge_gate_a) v(xopen.charge_gate_b) v(xopen.nstack_a) v(xopen.nstack_b)
-+ v(xopen.stack1_gate_a) v(xopen.stack1_gate_b) v(xopen.stack2_gate_a) v(xopen.stack2_gate_b)
-+ v(xopen.t1_a) v(xopen.t1_b) v(xopen.t2_a) v(xopen.t2_b) v(xopen.t3_a) v(xopen.t3_b)
-+ v(xopen.well_a) v(xopen.well_b) v(xopen.xdrv1_a.inb) v(xopen.xdrv1_a.x) v(xopen.xdrv1_a.y)
-+ v(xopen.xdrv1_b.inb) v(xopen.xdrv1_b.x) v(xopen.xdrv1_b.y) v(xopen.xdrv2_a.inb)
-+ v(xopen.xdrv2_a.x) v(xopen.xdrv2_a.y) v(xopen.xdrv2_b.inb) v(xopen.xdrv2_b.x)
-+ v(xopen.xdrv2_b.y) v(xopen.xdrvc_a.inb) v(xopen.xdrvc_a.x) v(xopen.xdrvc_a.y)
-+ v(xopen.xdrvc_b.inb) v(xopen.xdrvc_b.x) v(xopen.xdrvc_b.y) v(xopen.xphase.ckb)
-+ v(xopen.xphase.d11) v(xopen.xphase.d12) v(xopen.xphase.d13) v(xopen.xphase.d21)
-+ v(xopen.xphase.d22) v(xopen.xphase.d23) v(xopen.xphase.e11) v(xopen.xphase.e12)
-+ v(xopen.xphase.e21) v(xopen.xphase.e22) v(xopen.xphase.n1) v(xopen.xphase.n1s)
-+ v(xopen.xphase.n2) v(xopen.xphase.n2s) v(xrestart.b1_a) v(xrestart.b1_b) v(xrestart.b2_a)
-+ v(xrestart.b2_b) v(xrestart.b3_a) v(xrestart.b3_b) v(xrestart.charge_a) v(xrestart.charge_b)
-+ v(xrestart.charge_gate_a) v(xrestart.charge_gate_b) v(xrestart.nstack_a) v(xrestart.nstack_b)
-+ v(xrestart.stack1_gate_a) v(xrestart.stack1_gate_b) v(xrestart.stack2_gate_a)
-+ v(xrestart.stack2_gate_b) v(xrestart.t1_a) v(xrestart.t1_b) v(xrestart.t2_a) v(xrestart.t2_b)
-+ v(xrestart.t3_a) v(xrestart.t3_b) v(xrestart.well_a) v(xrestart.well_b)
-+ v(xrestart.xdrv1_a.inb) v(xrestart.xdrv1_a.x) v(xrestart.xdrv1_a.y) v(xrestart.xdrv1_b.inb)
-+ v(xrestart.xdrv1_b.x) v(xrestart.xdrv1_b.y) v(xrestart.xdrv2_a.inb) v(xrestart.xdrv2_a.x)
-+ v(xrestart.xdrv2_a.y) v(xrestart.xdrv2_b.inb) v(xrestart.xdrv2_b.x) v(xrestart.xdrv2_b.y)
-+ v(xrestart.xdrvc_a.inb) v(xrestart.xdrvc_a.x) v(xrestart.xdrvc_a.y) v(xrestart.xdrvc_b.inb)
-+ v(xrestart.xdrvc_b.x) v(xrestart.xdrvc_b.y) v(xrestart.xphase.ckb) v(xrestart.xphase.d11)
-+ v(xrestart.xphase.d12) v(xrestart.xphase.d13) v(xrestart.xphase.d21) v(xrestart.xphase.d22)
-+ v(xrestart.xphase.d23) v(xrestart.xphase.e11) v(xrestart.xphase.e12) v(xrestart.xphase.e21)
-+ v(xrestart.xphase.e22) v(xrestart.xphase.n1) v(xrestart.xphase.n1s) v(xrestart.xphase.n2)
-+ v(xrestart.xphase.n2s)
-.save v(out_burst) v(xburst.b1_a) v(xburst.b1_b) v(xburst.b2_a) v(xburst.b2_b) v(xburst.b3_a)
-+ v(xburst.b3_b) v(xburst.charge_a) v(xburst.charge_b) v(xburst.charge_gate_a)
-+ v(xburst.charge_gate_b) v(xburst.nstack_a) v(xburst.nstack_b) v(xburst.stack1_gate_a)
-+ v(xburst.stack1_gate_b) v(xburst.stack2_gate_a) v(xburst.stack2_gate_b) v(xburst.t1_a)
-+ v(xburst.t1_b) v(xburst.t2_a) v(xburst.t2_b) v(xburst.t3_a) v(xburst.t3_b) v(xburst.well_a)
-+ v(xburst.well_b) v(xburst.xdrv1_a.inb) v(xburst.xdrv1_a.x) v(xburst.xdrv1_a.y)
-+ v(xburst.xdrv1_b.inb) v(xburst.xdrv1_b.x) v(xburst.xdrv1_b.y) v(xburst.xdrv2_a.inb)
-+ v(xburst.xdrv2_a.x) v(xburst.xdrv2_a.y) v(xburst.xdrv2_b.inb) v(xburst.xdrv2_b.x)
-+ v(xburst.xdrv2_b.y) v(xburst.xdrvc_a.inb) v(xburst.xdrvc_a.x) v(xburst.xdrvc_a.y)
-+ v(xburst.xdrvc_b.inb) v(xburst.xdrvc_b.x) v(xburst.xdrvc_b.y) v(xburst.xphase.ckb)
-+ v(xburst.xphase.d11) v(xburst.xphase.d12) v(xburst.xphase.d13) v(xburst.xphase.d21)
-+ v(xburst.xphase.d22) v(xburst.xphase.d23) v(xburst.xphase.e11) v(xburst.xphase.e12)
-+ v(xburst.xphase.e21) v(xburst.xphase.e22) v(xburst.xphase.n1) v(xburst.xphase.n1s)
-+ v(xburst.xphase.n2) v(xburst.xphase.n2s)
-.save v(vdd_load) v(vdd_restart) v(vdd_open) v(vdd_burst) v(ck_load) v(ck_restart) v(ck_open)
-.save v(ck_burst)
-.save i(vhold) i(vbucket) i(vsubt3a) i(vsubouta) i(vsubt3b) i(vsuboutb)
 
 .control
 run
 let vsup = vecmax(v(vdd_load))
+
+* inner nodes of the drivers and the phase generator are x1.n in the
+* schematic and x1_n in the extracted netlist
+if v(nextracted)[0] > 0.5
+  set s = "_"
+else
+  set s = "."
+end
 define least(a, b) (a + b - abs(a - b))/2
 define most(a, b) (a + b + abs(a - b))/2
 set halves = ( a b )
@@ -318,47 +280,47 @@ foreach d load open restart burst
   foreach p v(x$d[1].charge_a)-v(x$d[1].b2_a) v(x$d[1].charge_a) v(x$d[1].charge_a)-v(x$d[1].b3_a)
 + v(x$d[1].charge_gate_a)-v(vdd_$d) v(x$d[1].charge_gate_a)-v(x$d[1].t1_a)
 + v(x$d[1].charge_gate_a) v(x$d[1].charge_gate_a)-v(x$d[1].t2_a)
-+ v(x$d[1].charge_gate_a)-v(x$d[1].t3_a) v(x$d[1].charge_a)-v(x$d[1].xdrvc_a.x)
-+ v(x$d[1].xdrvc_a.inb)-v(x$d[1].xdrvc_a.y) v(x$d[1].xdrvc_a.inb)
-+ v(x$d[1].xdrvc_a.y)-v(x$d[1].xdrvc_a.x) v(x$d[1].xdrvc_a.y)-v(x$d[1].t2_b)
-+ v(x$d[1].xdrvc_a.x)-v(x$d[1].t2_b) v(x$d[1].xdrvc_a.y) v(x$d[1].xdrvc_a.x)
-+ v(x$d[1].xdrvc_a.x)-v(x$d[1].charge_gate_a) v(x$d[1].xdrvc_a.x)-v(vdd_$d)
-+ v(x$d[1].xdrvc_a.y)-v(x$d[1].charge_gate_a) v(x$d[1].xdrvc_a.y)-v(vdd_$d)
++ v(x$d[1].charge_gate_a)-v(x$d[1].t3_a) v(x$d[1].charge_a)-v(x$d[1].xdrvc_a$s[0]x)
++ v(x$d[1].xdrvc_a$s[0]inb)-v(x$d[1].xdrvc_a$s[0]y) v(x$d[1].xdrvc_a$s[0]inb)
++ v(x$d[1].xdrvc_a$s[0]y)-v(x$d[1].xdrvc_a$s[0]x) v(x$d[1].xdrvc_a$s[0]y)-v(x$d[1].t2_b)
++ v(x$d[1].xdrvc_a$s[0]x)-v(x$d[1].t2_b) v(x$d[1].xdrvc_a$s[0]y) v(x$d[1].xdrvc_a$s[0]x)
++ v(x$d[1].xdrvc_a$s[0]x)-v(x$d[1].charge_gate_a) v(x$d[1].xdrvc_a$s[0]x)-v(vdd_$d)
++ v(x$d[1].xdrvc_a$s[0]y)-v(x$d[1].charge_gate_a) v(x$d[1].xdrvc_a$s[0]y)-v(vdd_$d)
 + v(x$d[1].stack1_gate_a)-v(x$d[1].b2_a) v(x$d[1].stack1_gate_a)-v(x$d[1].t1_a)
 + v(x$d[1].stack2_gate_a)-v(x$d[1].b3_a) v(x$d[1].stack2_gate_a)-v(x$d[1].t2_a)
-+ v(x$d[1].nstack_a)-v(x$d[1].xdrv1_a.x) v(x$d[1].nstack_a)
-+ v(x$d[1].xdrv1_a.inb)-v(x$d[1].xdrv1_a.y) v(x$d[1].xdrv1_a.inb)
-+ v(x$d[1].xdrv1_a.y)-v(x$d[1].xdrv1_a.x) v(x$d[1].xdrv1_a.y)-v(x$d[1].t1_a)
-+ v(x$d[1].xdrv1_a.x)-v(x$d[1].t1_a) v(x$d[1].xdrv1_a.y) v(x$d[1].xdrv1_a.x)
-+ v(x$d[1].xdrv1_a.x)-v(x$d[1].stack1_gate_a) v(x$d[1].xdrv1_a.y)-v(x$d[1].stack1_gate_a)
-+ v(x$d[1].nstack_a)-v(x$d[1].xdrv2_a.x) v(x$d[1].xdrv2_a.inb)-v(x$d[1].xdrv2_a.y)
-+ v(x$d[1].xdrv2_a.inb) v(x$d[1].xdrv2_a.y)-v(x$d[1].xdrv2_a.x)
-+ v(x$d[1].xdrv2_a.y)-v(x$d[1].t2_a) v(x$d[1].xdrv2_a.x)-v(x$d[1].t2_a) v(x$d[1].xdrv2_a.y)
-+ v(x$d[1].xdrv2_a.x) v(x$d[1].xdrv2_a.x)-v(x$d[1].stack2_gate_a) v(x$d[1].xdrv2_a.x)-v(vdd_$d)
-+ v(x$d[1].xdrv2_a.y)-v(x$d[1].stack2_gate_a) v(x$d[1].xdrv2_a.y)-v(vdd_$d)
++ v(x$d[1].nstack_a)-v(x$d[1].xdrv1_a$s[0]x) v(x$d[1].nstack_a)
++ v(x$d[1].xdrv1_a$s[0]inb)-v(x$d[1].xdrv1_a$s[0]y) v(x$d[1].xdrv1_a$s[0]inb)
++ v(x$d[1].xdrv1_a$s[0]y)-v(x$d[1].xdrv1_a$s[0]x) v(x$d[1].xdrv1_a$s[0]y)-v(x$d[1].t1_a)
++ v(x$d[1].xdrv1_a$s[0]x)-v(x$d[1].t1_a) v(x$d[1].xdrv1_a$s[0]y) v(x$d[1].xdrv1_a$s[0]x)
++ v(x$d[1].xdrv1_a$s[0]x)-v(x$d[1].stack1_gate_a) v(x$d[1].xdrv1_a$s[0]y)-v(x$d[1].stack1_gate_a)
++ v(x$d[1].nstack_a)-v(x$d[1].xdrv2_a$s[0]x) v(x$d[1].xdrv2_a$s[0]inb)-v(x$d[1].xdrv2_a$s[0]y)
++ v(x$d[1].xdrv2_a$s[0]inb) v(x$d[1].xdrv2_a$s[0]y)-v(x$d[1].xdrv2_a$s[0]x)
++ v(x$d[1].xdrv2_a$s[0]y)-v(x$d[1].t2_a) v(x$d[1].xdrv2_a$s[0]x)-v(x$d[1].t2_a) v(x$d[1].xdrv2_a$s[0]y)
++ v(x$d[1].xdrv2_a$s[0]x) v(x$d[1].xdrv2_a$s[0]x)-v(x$d[1].stack2_gate_a) v(x$d[1].xdrv2_a$s[0]x)-v(vdd_$d)
++ v(x$d[1].xdrv2_a$s[0]y)-v(x$d[1].stack2_gate_a) v(x$d[1].xdrv2_a$s[0]y)-v(vdd_$d)
 + v(x$d[1].t3_b)-v(out_$d) v(x$d[1].t3_b)-v(x$d[1].t3_a) v(x$d[1].t3_b)-v(x$d[1].well_a)
 + v(out_$d)-v(x$d[1].well_a) v(out_$d)-v(x$d[1].t3_a) v(x$d[1].t3_a)-v(x$d[1].well_a)
 + v(x$d[1].charge_b)-v(x$d[1].b2_b) v(x$d[1].charge_b) v(x$d[1].charge_b)-v(x$d[1].b3_b)
 + v(x$d[1].charge_gate_b)-v(vdd_$d) v(x$d[1].charge_gate_b)-v(x$d[1].t1_b)
 + v(x$d[1].charge_gate_b) v(x$d[1].charge_gate_b)-v(x$d[1].t2_b)
-+ v(x$d[1].charge_gate_b)-v(x$d[1].t3_b) v(x$d[1].charge_b)-v(x$d[1].xdrvc_b.x)
-+ v(x$d[1].xdrvc_b.inb)-v(x$d[1].xdrvc_b.y) v(x$d[1].xdrvc_b.inb)
-+ v(x$d[1].xdrvc_b.y)-v(x$d[1].xdrvc_b.x) v(x$d[1].xdrvc_b.y)-v(x$d[1].t2_a)
-+ v(x$d[1].xdrvc_b.x)-v(x$d[1].t2_a) v(x$d[1].xdrvc_b.y) v(x$d[1].xdrvc_b.x)
-+ v(x$d[1].xdrvc_b.x)-v(x$d[1].charge_gate_b) v(x$d[1].xdrvc_b.x)-v(vdd_$d)
-+ v(x$d[1].xdrvc_b.y)-v(x$d[1].charge_gate_b) v(x$d[1].xdrvc_b.y)-v(vdd_$d)
++ v(x$d[1].charge_gate_b)-v(x$d[1].t3_b) v(x$d[1].charge_b)-v(x$d[1].xdrvc_b$s[0]x)
++ v(x$d[1].xdrvc_b$s[0]inb)-v(x$d[1].xdrvc_b$s[0]y) v(x$d[1].xdrvc_b$s[0]inb)
++ v(x$d[1].xdrvc_b$s[0]y)-v(x$d[1].xdrvc_b$s[0]x) v(x$d[1].xdrvc_b$s[0]y)-v(x$d[1].t2_a)
++ v(x$d[1].xdrvc_b$s[0]x)-v(x$d[1].t2_a) v(x$d[1].xdrvc_b$s[0]y) v(x$d[1].xdrvc_b$s[0]x)
++ v(x$d[1].xdrvc_b$s[0]x)-v(x$d[1].charge_gate_b) v(x$d[1].xdrvc_b$s[0]x)-v(vdd_$d)
++ v(x$d[1].xdrvc_b$s[0]y)-v(x$d[1].charge_gate_b) v(x$d[1].xdrvc_b$s[0]y)-v(vdd_$d)
 + v(x$d[1].stack1_gate_b)-v(x$d[1].b2_b) v(x$d[1].stack1_gate_b)-v(x$d[1].t1_b)
 + v(x$d[1].stack2_gate_b)-v(x$d[1].b3_b) v(x$d[1].stack2_gate_b)-v(x$d[1].t2_b)
-+ v(x$d[1].nstack_b)-v(x$d[1].xdrv1_b.x) v(x$d[1].nstack_b)
-+ v(x$d[1].xdrv1_b.inb)-v(x$d[1].xdrv1_b.y) v(x$d[1].xdrv1_b.inb)
-+ v(x$d[1].xdrv1_b.y)-v(x$d[1].xdrv1_b.x) v(x$d[1].xdrv1_b.y)-v(x$d[1].t1_b)
-+ v(x$d[1].xdrv1_b.x)-v(x$d[1].t1_b) v(x$d[1].xdrv1_b.y) v(x$d[1].xdrv1_b.x)
-+ v(x$d[1].xdrv1_b.x)-v(x$d[1].stack1_gate_b) v(x$d[1].xdrv1_b.y)-v(x$d[1].stack1_gate_b)
-+ v(x$d[1].nstack_b)-v(x$d[1].xdrv2_b.x) v(x$d[1].xdrv2_b.inb)-v(x$d[1].xdrv2_b.y)
-+ v(x$d[1].xdrv2_b.inb) v(x$d[1].xdrv2_b.y)-v(x$d[1].xdrv2_b.x)
-+ v(x$d[1].xdrv2_b.y)-v(x$d[1].t2_b) v(x$d[1].xdrv2_b.x)-v(x$d[1].t2_b) v(x$d[1].xdrv2_b.y)
-+ v(x$d[1].xdrv2_b.x) v(x$d[1].xdrv2_b.x)-v(x$d[1].stack2_gate_b) v(x$d[1].xdrv2_b.x)-v(vdd_$d)
-+ v(x$d[1].xdrv2_b.y)-v(x$d[1].stack2_gate_b) v(x$d[1].xdrv2_b.y)-v(vdd_$d)
++ v(x$d[1].nstack_b)-v(x$d[1].xdrv1_b$s[0]x) v(x$d[1].nstack_b)
++ v(x$d[1].xdrv1_b$s[0]inb)-v(x$d[1].xdrv1_b$s[0]y) v(x$d[1].xdrv1_b$s[0]inb)
++ v(x$d[1].xdrv1_b$s[0]y)-v(x$d[1].xdrv1_b$s[0]x) v(x$d[1].xdrv1_b$s[0]y)-v(x$d[1].t1_b)
++ v(x$d[1].xdrv1_b$s[0]x)-v(x$d[1].t1_b) v(x$d[1].xdrv1_b$s[0]y) v(x$d[1].xdrv1_b$s[0]x)
++ v(x$d[1].xdrv1_b$s[0]x)-v(x$d[1].stack1_gate_b) v(x$d[1].xdrv1_b$s[0]y)-v(x$d[1].stack1_gate_b)
++ v(x$d[1].nstack_b)-v(x$d[1].xdrv2_b$s[0]x) v(x$d[1].xdrv2_b$s[0]inb)-v(x$d[1].xdrv2_b$s[0]y)
++ v(x$d[1].xdrv2_b$s[0]inb) v(x$d[1].xdrv2_b$s[0]y)-v(x$d[1].xdrv2_b$s[0]x)
++ v(x$d[1].xdrv2_b$s[0]y)-v(x$d[1].t2_b) v(x$d[1].xdrv2_b$s[0]x)-v(x$d[1].t2_b) v(x$d[1].xdrv2_b$s[0]y)
++ v(x$d[1].xdrv2_b$s[0]x) v(x$d[1].xdrv2_b$s[0]x)-v(x$d[1].stack2_gate_b) v(x$d[1].xdrv2_b$s[0]x)-v(vdd_$d)
++ v(x$d[1].xdrv2_b$s[0]y)-v(x$d[1].stack2_gate_b) v(x$d[1].xdrv2_b$s[0]y)-v(vdd_$d)
 + v(x$d[1].t3_a)-v(x$d[1].well_b) v(out_$d)-v(x$d[1].well_b) v(x$d[1].t3_b)-v(x$d[1].well_b)
     let ox = vecmax(abs($p))
     if ox > g5_oxide
@@ -366,32 +328,32 @@ foreach d load open restart burst
       set g5_worst = "$p"
     end
   end
-  foreach p v(ck_$d)-v(x$d[1].xphase.ckb) v(ck_$d)-v(vdd_$d) v(ck_$d)
-+ v(x$d[1].xphase.ckb)-v(x$d[1].xphase.n1s) v(x$d[1].xphase.ckb)-v(vdd_$d)
-+ v(x$d[1].charge_b)-v(x$d[1].xphase.n1) v(x$d[1].charge_b)-v(x$d[1].xphase.n1s)
-+ v(x$d[1].charge_b)-v(vdd_$d) v(x$d[1].xphase.ckb)-v(x$d[1].xphase.n1) v(x$d[1].xphase.ckb)
-+ v(x$d[1].charge_b) v(ck_$d)-v(x$d[1].xphase.n2s) v(x$d[1].charge_a)-v(x$d[1].xphase.n2)
-+ v(x$d[1].charge_a)-v(x$d[1].xphase.n2s) v(x$d[1].charge_a)-v(vdd_$d)
-+ v(ck_$d)-v(x$d[1].xphase.n2) v(x$d[1].charge_a) v(x$d[1].xphase.n1)-v(x$d[1].xphase.e11)
-+ v(x$d[1].xphase.n1)-v(vdd_$d) v(x$d[1].xphase.n1) v(x$d[1].xphase.e11)-v(x$d[1].xphase.e12)
-+ v(x$d[1].xphase.e11)-v(vdd_$d) v(x$d[1].xphase.e11) v(x$d[1].xphase.e12)-v(x$d[1].nstack_b)
-+ v(x$d[1].xphase.e12)-v(vdd_$d) v(x$d[1].xphase.e12) v(x$d[1].xphase.e12)-v(x$d[1].xphase.d11)
-+ v(x$d[1].xphase.d11)-v(x$d[1].xphase.d12) v(x$d[1].xphase.d11)-v(vdd_$d) v(x$d[1].xphase.d11)
-+ v(x$d[1].xphase.d12)-v(x$d[1].xphase.d13) v(x$d[1].xphase.d12)-v(vdd_$d) v(x$d[1].xphase.d12)
-+ v(x$d[1].xphase.d13)-v(x$d[1].charge_a) v(x$d[1].xphase.d13)-v(vdd_$d) v(x$d[1].xphase.d13)
-+ v(x$d[1].xphase.n2)-v(x$d[1].xphase.e21) v(x$d[1].xphase.n2)-v(vdd_$d) v(x$d[1].xphase.n2)
-+ v(x$d[1].xphase.e21)-v(x$d[1].xphase.e22) v(x$d[1].xphase.e21)-v(vdd_$d) v(x$d[1].xphase.e21)
-+ v(x$d[1].xphase.e22)-v(x$d[1].nstack_a) v(x$d[1].xphase.e22)-v(vdd_$d) v(x$d[1].xphase.e22)
-+ v(x$d[1].xphase.e22)-v(x$d[1].xphase.d21) v(x$d[1].xphase.d21)-v(x$d[1].xphase.d22)
-+ v(x$d[1].xphase.d21)-v(vdd_$d) v(x$d[1].xphase.d21) v(x$d[1].xphase.d22)-v(x$d[1].xphase.d23)
-+ v(x$d[1].xphase.d22)-v(vdd_$d) v(x$d[1].xphase.d22) v(x$d[1].xphase.d23)-v(x$d[1].charge_b)
-+ v(x$d[1].xphase.d23)-v(vdd_$d) v(x$d[1].xphase.d23) v(x$d[1].charge_a)-v(x$d[1].b1_a)
+  foreach p v(ck_$d)-v(x$d[1].xphase$s[0]ckb) v(ck_$d)-v(vdd_$d) v(ck_$d)
++ v(x$d[1].xphase$s[0]ckb)-v(x$d[1].xphase$s[0]n1s) v(x$d[1].xphase$s[0]ckb)-v(vdd_$d)
++ v(x$d[1].charge_b)-v(x$d[1].xphase$s[0]n1) v(x$d[1].charge_b)-v(x$d[1].xphase$s[0]n1s)
++ v(x$d[1].charge_b)-v(vdd_$d) v(x$d[1].xphase$s[0]ckb)-v(x$d[1].xphase$s[0]n1) v(x$d[1].xphase$s[0]ckb)
++ v(x$d[1].charge_b) v(ck_$d)-v(x$d[1].xphase$s[0]n2s) v(x$d[1].charge_a)-v(x$d[1].xphase$s[0]n2)
++ v(x$d[1].charge_a)-v(x$d[1].xphase$s[0]n2s) v(x$d[1].charge_a)-v(vdd_$d)
++ v(ck_$d)-v(x$d[1].xphase$s[0]n2) v(x$d[1].charge_a) v(x$d[1].xphase$s[0]n1)-v(x$d[1].xphase$s[0]e11)
++ v(x$d[1].xphase$s[0]n1)-v(vdd_$d) v(x$d[1].xphase$s[0]n1) v(x$d[1].xphase$s[0]e11)-v(x$d[1].xphase$s[0]e12)
++ v(x$d[1].xphase$s[0]e11)-v(vdd_$d) v(x$d[1].xphase$s[0]e11) v(x$d[1].xphase$s[0]e12)-v(x$d[1].nstack_b)
++ v(x$d[1].xphase$s[0]e12)-v(vdd_$d) v(x$d[1].xphase$s[0]e12) v(x$d[1].xphase$s[0]e12)-v(x$d[1].xphase$s[0]d11)
++ v(x$d[1].xphase$s[0]d11)-v(x$d[1].xphase$s[0]d12) v(x$d[1].xphase$s[0]d11)-v(vdd_$d) v(x$d[1].xphase$s[0]d11)
++ v(x$d[1].xphase$s[0]d12)-v(x$d[1].xphase$s[0]d13) v(x$d[1].xphase$s[0]d12)-v(vdd_$d) v(x$d[1].xphase$s[0]d12)
++ v(x$d[1].xphase$s[0]d13)-v(x$d[1].charge_a) v(x$d[1].xphase$s[0]d13)-v(vdd_$d) v(x$d[1].xphase$s[0]d13)
++ v(x$d[1].xphase$s[0]n2)-v(x$d[1].xphase$s[0]e21) v(x$d[1].xphase$s[0]n2)-v(vdd_$d) v(x$d[1].xphase$s[0]n2)
++ v(x$d[1].xphase$s[0]e21)-v(x$d[1].xphase$s[0]e22) v(x$d[1].xphase$s[0]e21)-v(vdd_$d) v(x$d[1].xphase$s[0]e21)
++ v(x$d[1].xphase$s[0]e22)-v(x$d[1].nstack_a) v(x$d[1].xphase$s[0]e22)-v(vdd_$d) v(x$d[1].xphase$s[0]e22)
++ v(x$d[1].xphase$s[0]e22)-v(x$d[1].xphase$s[0]d21) v(x$d[1].xphase$s[0]d21)-v(x$d[1].xphase$s[0]d22)
++ v(x$d[1].xphase$s[0]d21)-v(vdd_$d) v(x$d[1].xphase$s[0]d21) v(x$d[1].xphase$s[0]d22)-v(x$d[1].xphase$s[0]d23)
++ v(x$d[1].xphase$s[0]d22)-v(vdd_$d) v(x$d[1].xphase$s[0]d22) v(x$d[1].xphase$s[0]d23)-v(x$d[1].charge_b)
++ v(x$d[1].xphase$s[0]d23)-v(vdd_$d) v(x$d[1].xphase$s[0]d23) v(x$d[1].charge_a)-v(x$d[1].b1_a)
 + v(x$d[1].nstack_a)-v(x$d[1].b1_a) v(x$d[1].nstack_a)-v(vdd_$d)
-+ v(x$d[1].charge_a)-v(x$d[1].xdrvc_a.inb) v(x$d[1].nstack_a)-v(x$d[1].xdrv1_a.inb)
-+ v(x$d[1].nstack_a) v(x$d[1].nstack_a)-v(x$d[1].xdrv2_a.inb) v(x$d[1].charge_b)-v(x$d[1].b1_b)
++ v(x$d[1].charge_a)-v(x$d[1].xdrvc_a$s[0]inb) v(x$d[1].nstack_a)-v(x$d[1].xdrv1_a$s[0]inb)
++ v(x$d[1].nstack_a) v(x$d[1].nstack_a)-v(x$d[1].xdrv2_a$s[0]inb) v(x$d[1].charge_b)-v(x$d[1].b1_b)
 + v(x$d[1].nstack_b)-v(x$d[1].b1_b) v(x$d[1].nstack_b)-v(vdd_$d)
-+ v(x$d[1].charge_b)-v(x$d[1].xdrvc_b.inb) v(x$d[1].nstack_b)-v(x$d[1].xdrv1_b.inb)
-+ v(x$d[1].nstack_b) v(x$d[1].nstack_b)-v(x$d[1].xdrv2_b.inb)
++ v(x$d[1].charge_b)-v(x$d[1].xdrvc_b$s[0]inb) v(x$d[1].nstack_b)-v(x$d[1].xdrv1_b$s[0]inb)
++ v(x$d[1].nstack_b) v(x$d[1].nstack_b)-v(x$d[1].xdrv2_b$s[0]inb)
     let ox = vecmax(abs($p))
     if ox > lv_oxide
       let lv_oxide = ox

@@ -5,8 +5,9 @@
 
 * Gate oxide is checked by the pump_block testbench. It takes the largest
 * gate-to-source, gate-to-drain and gate-to-bulk voltage of every device in
-* three modules (out held at 4.4 V, no load from 0 V, restart with out at
-* 4.4 V and discharged buckets) and prints it against 3 vdd.
+* four modules (out held at 4.4 V, no load from 0 V, restart with out at
+* 4.4 V and discharged buckets, bursts into 20 uA) against the kit's
+* ratings, 5.5 V for g5v0d10v5 and 1.95 V for 1.8 V devices.
 
 * phase generator
 * charge_a rises after nstack_b falls, and charge_b after nstack_a
