@@ -22,7 +22,9 @@ rclk   clk_src clk 500
 * Each edge is placed against a clock edge: a fall 2 ns after a falling edge
 * (longest latency), edges 1.5 ns either side of rising and falling edges, high
 * pulses of 125, 60, 10 and 2 ns over falling edges, a 40 ns pulse between them,
-* and low pulses of 125 and 3 ns.
+* and low pulses of 125 and 3 ns. From 9.8 us the counter is stopped before
+* each rise, which comes 1.5 ns after a rising edge, 1.5 ns after a falling
+* edge, 0.5 ns before a falling edge and 0.5 ns after a rising edge.
 vpump  pump_src 0 pwl(
 + 0n       {vdd}  1989.5n {vdd}  1990.5n 0
 + 4048.5n  0      4049.5n {vdd}
@@ -37,15 +39,19 @@ vpump  pump_src 0 pwl(
 + 8299.5n  0      8300.5n {vdd}
 + 8849.5n  {vdd}  8850.5n 0      8974.5n 0      8975.5n {vdd}
 + 9361.5n  {vdd}  9362.5n 0      9364.5n 0      9365.5n {vdd}
-+ 9799.5n  {vdd}  9800.5n 0)
++ 9799.5n  {vdd}  9800.5n 0
++ 9926.5n  0      9927.5n {vdd}  10236n  {vdd}  10237n  0
++ 10364n   0      10365n  {vdd}  10488n  {vdd}  10489n  0
++ 10612n   0      10613n  {vdd}  10737.5n {vdd} 10738.5n 0
++ 10800.5n 0      10801.5n {vdd} 10924.5n {vdd} 10925.5n 0)
 rpump  pump_src pump_on 1k
 
-* test mode from 10 us: force high, module 0 alone
-vforce force_src 0 pwl(0 0 9999.5n 0 10000.5n {vdd})
+* test mode from 11 us: force high, module 0 alone
+vforce force_src 0 pwl(0 0 10999.5n 0 11000.5n {vdd})
 ven0   en0_src   0 {vdd}
-ven1   en1_src   0 pwl(0 {vdd} 9999.5n {vdd} 10000.5n 0)
-ven2   en2_src   0 pwl(0 {vdd} 9999.5n {vdd} 10000.5n 0)
-ven3   en3_src   0 pwl(0 {vdd} 9999.5n {vdd} 10000.5n 0)
+ven1   en1_src   0 pwl(0 {vdd} 10999.5n {vdd} 11000.5n 0)
+ven2   en2_src   0 pwl(0 {vdd} 10999.5n {vdd} 11000.5n 0)
+ven3   en3_src   0 pwl(0 {vdd} 10999.5n {vdd} 11000.5n 0)
 rforce force_src force 1k
 ren0   en0_src   en0   1k
 ren1   en1_src   en1   1k
@@ -79,21 +85,21 @@ cw2 ck2 0 10f
 cw3 ck3 0 10f
 
 * start in state 00 with every module running in phase
-.ic v(xdut.count_a_q)=0     v(xdut.count_a_s)={vdd}
-.ic v(xdut.count_b_q)=0     v(xdut.count_b_s)={vdd}
-.ic v(xdut.hold0_q)=0       v(xdut.hold0_s)={vdd}
-.ic v(xdut.hold1_q)=0       v(xdut.hold1_s)={vdd}
-.ic v(xdut.hold2_q)={vdd}   v(xdut.hold2_s)=0
-.ic v(xdut.hold3_q)={vdd}   v(xdut.hold3_s)=0
-.ic v(xdut.sample_m)={vdd}  v(xdut.sample_q)={vdd}  v(xdut.sample_s)=0
+.ic v(xdut.xsample.m)=0          v(xdut.sample_b)=0      v(xdut.sample)={vdd}
+.ic v(xdut.xcount_a.m)={vdd}     v(xdut.count_a)=0       v(xdut.count_a_b)={vdd}
+.ic v(xdut.xcount_b.m)=0         v(xdut.count_b)=0       v(xdut.count_b_b)={vdd}
+.ic v(xdut.xhold0.xflop.m)={vdd} v(xdut.hold0)=0         v(xdut.hold0_b)={vdd}
+.ic v(xdut.xhold1.xflop.m)=0     v(xdut.hold1)=0         v(xdut.hold1_b)={vdd}
+.ic v(xdut.xhold2.xflop.m)=0     v(xdut.hold2)={vdd}     v(xdut.hold2_b)=0
+.ic v(xdut.xhold3.xflop.m)={vdd} v(xdut.hold3)={vdd}     v(xdut.hold3_b)=0
 
 * A tighter truncation tolerance keeps the steps short at the clock edges,
 * where the phase and spacing figures are read to a few picoseconds.
 .options trtol=1
-.tran 5n 12u
+.tran 5n 13u
 
 .control
-save v(vdd) v(ck0) v(ck1) v(ck2) v(ck3) v(xdut.hold1_m) i(vmeas)
+save v(vdd) v(ck0) v(ck1) v(ck2) v(ck3) v(xdut.sample_b) i(vmeas)
 run
 let half = 0.5*mean(v(vdd))
 let npoints = length(time)
@@ -148,11 +154,27 @@ let spacing_max = vecmax(steps)*1e9
 echo "spacing_ns = $&spacing"
 echo "spacing_max_ns = $&spacing_max"
 
-* resolution time left after the sampling flop and gating, falling edge at
-* 4113 ns, module 1 takes the sample at 4175.5 ns
-meas tran settled when v(xdut.hold1_m)=half cross=1 td=4113n > /dev/null
+* resolution time left to the sampling flop, falling edge at 4113 ns, the
+* gate takes the sample at the rising edge at 4175.5 ns
+meas tran settled when v(xdut.sample_b)=half cross=1 td=4113n > /dev/null
 let resolve = (4175.5n - settled)*1e9
 echo "resolve_ns = $&resolve"
+
+* phase order, every module in turn after each pause
+* Each module edge must copy the level of the module a quarter period
+* ahead (ck3 for ck0, ck0 for ck1, ck1 for ck2, ck2 for ck3).
+let before = later lt 11000n
+let h0 = v(ck0) gt half
+let h1 = v(ck1) gt half
+let h2 = v(ck2) gt half
+let h3 = v(ck3) gt half
+let e0 = abs(h0[1,npoints-1] - h0[0,npoints-2])*(h0[1,npoints-1] ne h3[1,npoints-1])
+let e1 = abs(h1[1,npoints-1] - h1[0,npoints-2])*(h1[1,npoints-1] ne h0[1,npoints-1])
+let e2 = abs(h2[1,npoints-1] - h2[0,npoints-2])*(h2[1,npoints-1] ne h1[1,npoints-1])
+let e3 = abs(h3[1,npoints-1] - h3[0,npoints-2])*(h3[1,npoints-1] ne h2[1,npoints-1])
+let wrong = (e0 + e1 + e2 + e3)*before
+let order_errors = mean(wrong)*length(wrong)
+echo "order_errors = $&order_errors"
 
 * supply current, every module gated, eight whole clock periods
 meas tran gated avg i(vmeas) from=2550.5n to=3550.5n > /dev/null
@@ -160,7 +182,7 @@ let gated_ua = gated*1e6
 echo "gated_ua = $&gated_ua"
 
 * test mode, module 0 alone
-let window = later gt 10000n
+let window = later gt 11000n
 let others = 0
 foreach node ck1 ck2 ck3
   let high = v($node) gt half
