@@ -22,9 +22,9 @@ rclk   clk_src clk 500
 * Each edge is placed against a clock edge: a fall 2 ns after a falling edge
 * (longest latency), edges 1.5 ns either side of rising and falling edges, high
 * pulses of 125, 60, 10 and 2 ns over falling edges, a 40 ns pulse between them,
-* and low pulses of 125 and 3 ns. From 9.8 us the counter is stopped before
-* each rise, which comes 1.5 ns after a rising edge, 1.5 ns after a falling
-* edge, 0.5 ns before a falling edge and 0.5 ns after a rising edge.
+* and low pulses of 125 and 3 ns. From 9.8 us every rise finds the counter
+* stopped and comes 1.5 ns after a rising edge, 1.5 ns after a falling edge,
+* or 0.5 ns either side of a falling edge.
 vpump  pump_src 0 pwl(
 + 0n       {vdd}  1989.5n {vdd}  1990.5n 0
 + 4048.5n  0      4049.5n {vdd}
@@ -40,18 +40,18 @@ vpump  pump_src 0 pwl(
 + 8849.5n  {vdd}  8850.5n 0      8974.5n 0      8975.5n {vdd}
 + 9361.5n  {vdd}  9362.5n 0      9364.5n 0      9365.5n {vdd}
 + 9799.5n  {vdd}  9800.5n 0
-+ 9926.5n  0      9927.5n {vdd}  10236n  {vdd}  10237n  0
-+ 10364n   0      10365n  {vdd}  10488n  {vdd}  10489n  0
-+ 10612n   0      10613n  {vdd}  10737.5n {vdd} 10738.5n 0
-+ 10800.5n 0      10801.5n {vdd} 10924.5n {vdd} 10925.5n 0)
++ 9926.5n  0      9927.5n {vdd}  10079.5n {vdd} 10080.5n 0
++ 10239n   0      10240n  {vdd}  10329.5n {vdd} 10330.5n 0
++ 10487n   0      10488n  {vdd}  10704.5n {vdd} 10705.5n 0
++ 10863n   0      10864n  {vdd}  11079.5n {vdd} 11080.5n 0)
 rpump  pump_src pump_on 1k
 
-* test mode from 11 us: force high, module 0 alone
-vforce force_src 0 pwl(0 0 10999.5n 0 11000.5n {vdd})
+* test mode from 11.5 us: force high, module 0 alone
+vforce force_src 0 pwl(0 0 11499.5n 0 11500.5n {vdd})
 ven0   en0_src   0 {vdd}
-ven1   en1_src   0 pwl(0 {vdd} 10999.5n {vdd} 11000.5n 0)
-ven2   en2_src   0 pwl(0 {vdd} 10999.5n {vdd} 11000.5n 0)
-ven3   en3_src   0 pwl(0 {vdd} 10999.5n {vdd} 11000.5n 0)
+ven1   en1_src   0 pwl(0 {vdd} 11499.5n {vdd} 11500.5n 0)
+ven2   en2_src   0 pwl(0 {vdd} 11499.5n {vdd} 11500.5n 0)
+ven3   en3_src   0 pwl(0 {vdd} 11499.5n {vdd} 11500.5n 0)
 rforce force_src force 1k
 ren0   en0_src   en0   1k
 ren1   en1_src   en1   1k
@@ -96,7 +96,7 @@ cw3 ck3 0 10f
 * A tighter truncation tolerance keeps the steps short at the clock edges,
 * where the phase and spacing figures are read to a few picoseconds.
 .options trtol=1
-.tran 5n 13u
+.tran 5n 13.5u
 
 .control
 save v(vdd) v(ck0) v(ck1) v(ck2) v(ck3) v(xdut.sample_b) i(vmeas)
@@ -163,7 +163,7 @@ echo "resolve_ns = $&resolve"
 * phase order, every module in turn after each pause
 * Each module edge must copy the level of the module a quarter period
 * ahead (ck3 for ck0, ck0 for ck1, ck1 for ck2, ck2 for ck3).
-let before = later lt 11000n
+let before = later lt 11500n
 let h0 = v(ck0) gt half
 let h1 = v(ck1) gt half
 let h2 = v(ck2) gt half
@@ -182,7 +182,7 @@ let gated_ua = gated*1e6
 echo "gated_ua = $&gated_ua"
 
 * test mode, module 0 alone
-let window = later gt 11000n
+let window = later gt 11500n
 let others = 0
 foreach node ck1 ck2 ck3
   let high = v($node) gt half
