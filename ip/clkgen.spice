@@ -6,8 +6,8 @@
 *----------------------------------------------------------------------
 * clock input buffer
 *----------------------------------------------------------------------
-xclkb_n   clk_b     clk       vss     vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
-xclkb_p   clk_b     clk       vdd     vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+xclkb_n   clk_b     clk       vss     vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10  $ drives the gate's wide pair
+xclkb_p   clk_b     clk       vdd     vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62  $ drives the gate's wide pair
 xclkp_n   clk_p     clk_b     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xclkp_p   clk_p     clk_b     vdd     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xclkn_n   clk_n     clk_p     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
