@@ -42,7 +42,7 @@ vpump  pump_src 0 pwl(
 + 9799.5n  {vdd}  9800.5n 0
 + 9926.5n  0      9927.5n {vdd}  10079.5n {vdd} 10080.5n 0
 + 10239n   0      10240n  {vdd}  10399.5n {vdd} 10400.5n 0
-+ 10487n   0      10488n  {vdd}  10704.5n {vdd} 10705.5n 0
++ 10612n   0      10613n  {vdd}  10704.5n {vdd} 10705.5n 0
 + 10863n   0      10864n  {vdd}  11079.5n {vdd} 11080.5n 0)
 rpump  pump_src pump_on 1k
 
