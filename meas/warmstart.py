@@ -2,12 +2,11 @@
 #----------------------------------------------------------------------
 # warmstart.py  checks that a run's initial conditions applied
 #----------------------------------------------------------------------
-"""Fails a run whose initial conditions did not take.
+"""Fails a run whose preset nodes do not start at their set levels.
 
-ngspice only warns when an .ic names a node that does not exist (after
-extraction x1/n becomes x1_n) and then runs on from wherever Newton left
-the node. The deck writes sample nodes to start.wave with wrdata, each
-followed by its set level, and their first row is compared.
+The deck writes sample nodes to start.wave with wrdata, each followed by
+its set level, and their first row is compared. signoff itself voids a
+run whose .ic names a node that does not exist.
 """
 
 import math
@@ -16,23 +15,9 @@ import sys
 
 LIMIT_MV = 20.0
 
-# a run with uic stores its first point a few picoseconds after t = 0
-FIRST_ROW = 1e-10
-MISSING_NODE = "IC on non-existent node"
-
 
 class StartError(Exception):
     pass
-
-
-def check_log(path):
-    """Fails when the log of the run reports an initial condition on no node."""
-    if not os.path.isfile(path):
-        raise StartError(f"no log {path}")
-    with open(path, errors="replace") as handle:
-        missing = [line.strip() for line in handle if MISSING_NODE in line]
-    if missing:
-        raise StartError(f"{len(missing)} initial conditions name no node, first: {missing[0]}")
 
 
 def preset_offset(path, limit_mv=LIMIT_MV):
@@ -49,7 +34,7 @@ def preset_offset(path, limit_mv=LIMIT_MV):
         raise StartError(f"{path}: not a number")
     if any(not math.isfinite(value) for value in values):
         raise StartError(f"{path}: not a finite number")
-    if values[0] > FIRST_ROW:
+    if values[0] != 0.0:
         raise StartError(f"{path}: first row at {values[0]:g} s, not at t = 0")
     nodes, levels = values[1::4], values[3::4]
     offset = 1000 * max(abs(node - level) for node, level in zip(nodes, levels))
@@ -59,13 +44,12 @@ def preset_offset(path, limit_mv=LIMIT_MV):
 
 
 def check_run(folder):
-    check_log(os.path.join(folder, "run.log"))
     return preset_offset(os.path.join(folder, "start.wave"))
 
 
 def main(argv):
     if len(argv) != 1:
-        print("usage: warmstart.py  (reads run.log and start.wave in $SIGNOFF_DIR)", file=sys.stderr)
+        print("usage: warmstart.py  (reads start.wave in $SIGNOFF_DIR)", file=sys.stderr)
         return 2
     try:
         offset = check_run(os.environ.get("SIGNOFF_DIR", "."))

@@ -277,12 +277,10 @@ def test_idle_pause_too_short_fails():
 #----------------------------------------------------------------------
 # bad input must fail
 #----------------------------------------------------------------------
-GOOD_LOG = "Initial Transient Solution\n"
 GOOD_START = "0 4.54 0 4.54 0 1.55 0 1.55\n5e-09 4.53 5e-09 4.54 5e-09 1.55 5e-09 1.55\n"
 
 
-def warm_folder(folder, log=GOOD_LOG, start=GOOD_START):
-    (folder / "run.log").write_text(log)
+def warm_folder(folder, start=GOOD_START):
     (folder / "start.wave").write_text(start)
 
 
@@ -318,14 +316,6 @@ def test_command_prints_figures(tmp_path, monkeypatch, capsys):
     assert float(printed["start_off_mv"]) == 0.0
 
 
-def test_command_fails_on_a_missing_initial_condition_node(tmp_path, monkeypatch):
-    time, columns = regulated()
-    write_wave(tmp_path / "regulate.wave", time, columns, bursts.REGULATE)
-    warm_folder(tmp_path, log="Warning : IC on non-existent node - xcore.xpm0.xdrvc_a.x, ignored\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert bursts.main(["bursts.py", "regulate"]) == 1
-
-
 #----------------------------------------------------------------------
 # warm start
 #----------------------------------------------------------------------
@@ -347,14 +337,6 @@ def test_preset_that_did_not_apply_fails(tmp_path, start, problem):
 def test_preset_offset_known_answer(tmp_path):
     (tmp_path / "start.wave").write_text("0 4.540 0 4.535 0 1.550 0 1.541\n")
     assert warmstart.preset_offset(str(tmp_path / "start.wave")) == pytest.approx(9.0, abs=1e-6)
-
-
-def test_log_with_a_missing_node_fails(tmp_path):
-    (tmp_path / "run.log").write_text("Warning : IC on non-existent node - x1.q, ignored\n")
-    with pytest.raises(warmstart.StartError, match="name no node"):
-        warmstart.check_log(str(tmp_path / "run.log"))
-    with pytest.raises(warmstart.StartError, match="no log"):
-        warmstart.check_log(str(tmp_path / "missing.log"))
 
 
 def test_warm_start_command(tmp_path, monkeypatch, capsys):
