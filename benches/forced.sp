@@ -21,7 +21,6 @@ meas tran iavg avg i(vhold) from=2u to=8u
 let load_ua = 1e6*iavg
 echo "load_ua = $&load_ua"
 
-wrdata forced.wave i(vhold)
 wrdata start.wave v(out) v(nstack) v(xcore.xpm0.t3_a) v(nstack) v(xcore.xpm1.t2_a) v(nmiddle)
 + v(xcore.xpm2.t1_a) v(ncharge) v(xcore.xpm3.t3_b) v(nstack) v(xcore.ck0) v(nzero) v(xcore.ck2) v(ncharge)
 .endc

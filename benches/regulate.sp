@@ -8,52 +8,39 @@
 cload out 0 2n
 iload out 0 {iload}
 
-* setting, temperature, xhigh_po sheet resistance, load and half supply
+* setting, temperature, xhigh_po sheet resistance and load
 bset   nset   0 v = {3.8 + 0.1*code}
 btemp  ntemp  0 v = temper
 bsheet nsheet 0 v = {sw_sky130_fd_pr__res_xhigh_po_rs}
 bload  nload  0 v = {iload}
-bhalf  nhalf  0 v = {vdd/2}
 
-* The run stops 0.5 us after the third burst start, so its end depends on
-* the sample's thresholds. tstop only bounds a run that never bursts.
+*----------------------------------------------------------------------
+* burst counter
+*----------------------------------------------------------------------
+* Two toggle flops count the rises of pump_on after the opening burst,
+* and the run stops on the third. ngspice's resume after a stop upsets
+* clkgen's flops, so the run stops once and never resumes.
+vone   none 0 1
+aone   [none]           [one]   counter_in
+apump  [xcore.pump_on]  [pump]  counter_pump
+abit0  one pump  null null bit0 bit0_b counter_bit
+abit1  one bit0_b null null bit1 bit1_b counter_bit
+athird [bit0 bit1] third counter_and
+aout   [third] [nthird] counter_out
+.model counter_in   adc_bridge(in_low = 0.3 in_high = 0.7)
+.model counter_pump adc_bridge(in_low = {0.1*vdd} in_high = {0.9*vdd})
+.model counter_bit  d_tff(ic = 0)
+.model counter_and  d_and
+.model counter_out  dac_bridge(out_low = 0 out_high = 1)
+
+* tstop only bounds a run that never reaches its third burst
 .tran 5n 40u
 
 .control
 save v(out) v(xcore.pump_on) v(vdd) i(vsup) @r.xcore.xdiv.xrt1.rend1[i]
-+ v(nset) v(ntemp) v(nsheet) v(nload) v(nhalf)
-
-* three burst starts; a rise within 1 us of a fall is chatter of the
-* same burst and is not counted
-stop when v(xcore.pump_on) > v(nhalf)
++ v(nset) v(ntemp) v(nsheet) v(nload) v(nthird)
+stop when v(nthird) > 0.5
 run
-let starts = 1
-let guard = 0
-while guard < 12
-  if starts >= 3
-    break
-  end
-  delete all
-  stop when v(xcore.pump_on) < v(nhalf)
-  resume
-  delete all
-  let quiet = time[length(time)-1] + 1u
-  stop when time > quiet
-  resume
-  let level = v(xcore.pump_on)[length(time)-1] - v(nhalf)[length(time)-1]
-  if level < 0
-    delete all
-    stop when v(xcore.pump_on) > v(nhalf)
-    resume
-    let starts = starts + 1
-  end
-  let guard = guard + 1
-end
-delete all
-let tail = time[length(time)-1] + 0.5u
-stop when time > tail
-resume
-
 wrdata regulate.wave v(out) v(xcore.pump_on) v(vdd) i(vsup)
 + @r.xcore.xdiv.xrt1.rend1[i] v(nset) v(ntemp) v(nsheet) v(nload)
 wrdata start.wave v(out) v(nstack) v(xcore.xpm0.t3_a) v(nstack) v(xcore.xpm1.t2_a) v(nmiddle)

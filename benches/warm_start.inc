@@ -1,21 +1,24 @@
 *----------------------------------------------------------------------
 * warm_start.inc  regulated start at the end of a burst
 *----------------------------------------------------------------------
-* A run that starts here begins in a pause of pulse skipping, every module
-* stopped with ck0 and ck1 low and ck2 and ck3 high,
-* and the buckets at the levels that the last transfer left. The half
-* that stacked last holds out on t3 with (vout0 - vdd)/3 on each bucket,
-* the other half sits charged to vdd. Only nets of the module's own level
-* are set, because they keep their names in the extracted netlist.
+* A run that starts here begins as a pause of pulse skipping ends: every
+* module stopped with ck0 and ck1 low and ck2 and ck3 high, and the
+* buckets at the levels that the last transfer left. The half that stacked
+* last holds out on t3 with (vout0 - vdd)/3 on each bucket, and the other
+* half sits charged to vdd. Only nets of the module's own level are set,
+* because they keep their names in the extracted netlist.
 .include $ROOT/benches/clkgen_start.inc
 
-.param vout0 = {3.84 + 0.1*code}
+.param vout0 = {3.785 + 0.1*code}
 .param vstep = {(vout0 - vdd)/3}
 
-* Out starts 40 mV above the setting, beyond the upper threshold of any
-* mismatch sample, and the comparator starts off. Between the thresholds
-* the operating point could settle on either side of the hysteresis.
-.ic v(out)={vout0} v(xcore.pump_on)=0
+* Out starts 15 mV below the setting, under the upper threshold of any
+* mismatch sample, and the comparator starts on, so the run opens with a
+* burst. That burst leaves the divider and the comparator with the history
+* of a steady cycle, which a start from a pause would lack: the speed-up
+* capacitor's charge from the last burst moves the next threshold crossing
+* by a few millivolts.
+.ic v(out)={vout0} v(xcore.pump_on)={vdd}
 
 * modules 0 and 1, half a stacked
 .ic v(xcore.xpm0.b1_a)={vdd}   v(xcore.xpm0.t1_a)={vdd+vstep}  v(xcore.xpm0.b2_a)={vdd+vstep}

@@ -90,7 +90,8 @@ trtol = 1.
 
 The hold flops' slave node rose slowly through a minimum PMOS, which gave
 0.22 ns of rise and fall skew and short low phases. The master inverter's
-PMOS of the hold flops is now 0.84 um wide, and the skew is 0.15 ns.
+PMOS of the hold flops was widened to 0.84 um, which took the skew to
+0.15 ns. Every flop of ip/flop.spice now uses 1.26 um there (note 27).
 
 11. Charge-switch gate stuck at 0 during start-up
 -------------------------------------------------
@@ -198,13 +199,12 @@ further than one module packet from the later ones.
 22. Operating point between the comparator thresholds
 -----------------------------------------------------
 
-The first warm start put out 10 mV above the setting. At tt_1v55_27c that
-lies above the upper threshold, but an idle start 10 mV below the setting
-lay between the thresholds, and the operating point settled with pump_on
-on, so the burst came 0.35 us into the run from a half-switched
-comparator (idle, tt_1v55_27c). pump_on now has an initial condition of
-0 V, and the regulated runs start 40 mV above the setting, beyond the
-upper threshold of a 3-sigma mismatch sample.
+The first warm start put out 10 mV from the setting. An idle start 10 mV
+below the setting lay between the thresholds, and the operating point
+settled with pump_on half on, so the burst came 0.35 us into the run from
+a half-switched comparator (idle, tt_1v55_27c). pump_on now has an
+initial condition, and out starts where that condition agrees with the
+comparator's input for every mismatch sample (note 26).
 
 23. Netlist measures ran the transient twice
 --------------------------------------------
@@ -225,4 +225,32 @@ already pulled the empty t3 bucket up by 0.3 V, so the preset check read
 point with out, every bucket plate and every driver output held by initial
 conditions, which also settles the divider, the wells and the logic
 without the hand-typed divider levels of the earlier deck.
+
+25. Resume after a stop upset clkgen's flops
+--------------------------------------------
+
+The first regulated decks counted burst starts with ngspice's stop and
+resume, and stopped once more 1 us after each burst to skip chatter.
+After each resume in a pause, clkgen's module flops toggled with the
+clock gate shut (ck0, ck1 and ck3 at 7.135 us, regulate, ss_1v45_m40c),
+and one module made a stray transfer 1.2 us after the burst. The same
+deck without stops kept every flop still. Such transfers showed at all
+five corners of the first sign-off run of this deck. The regulate deck
+now counts pump_on rises with two XSPICE toggle flops and stops once, on
+the third burst start, with no resume. The idle deck runs for a fixed
+10 us.
+
+26. Divider memory in the first cycle
+-------------------------------------
+
+Started in a pause 40 mV above the setting, every run at ss_1v45_m40c
+failed the start check: the first burst began at 4.4888 V and its trough
+lay 3.2 to 4 mV above the later ones, against a module packet of 1.85 mV
+(regulate, ss_1v45_m40c, nominal and four samples). The buckets were not
+the cause. In steady cycles the speed-up capacitor still carries charge
+from the last burst when out reaches the lower threshold, so the tap
+crosses at a lower out than after a long pause. Every core run now opens
+with a burst from 15 mV below the setting, which gives the divider and
+the comparator the history of a steady cycle, and the window runs from
+the first burst start after it.
 

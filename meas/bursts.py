@@ -264,6 +264,8 @@ def supply_level(columns):
 def regulate_figures(time, columns):
     vdd = supply_level(columns)
     runs = bursts(time, columns["pump_on"], 0.5 * vdd)
+    if runs and runs[0][0] == time[0]:
+        runs = runs[1:]
     packet = steady_cycles(time, columns["out"], runs)
     first, last = runs[0][0], runs[2][0]
 

@@ -161,6 +161,14 @@ def test_unequal_steady_packets_pass(troughs):
     assert figures["window_us"] == pytest.approx(8.0, abs=0.02)
 
 
+def test_opening_burst_is_not_a_start():
+    time, columns = regulated(starts=(-0.5e-6, 3.5e-6, 7.5e-6, 11.5e-6), troughs=(4.47, 4.48, 4.48, 4.48))
+    assert columns["pump_on"][0] == VDD
+    figures = bursts.regulate_figures(time, columns)
+    assert figures["window_us"] == pytest.approx(8.0, abs=0.02)
+    assert figures["vout_v"] == pytest.approx(4.495, abs=1e-4)
+
+
 def test_window_needs_two_whole_cycles():
     time, columns = regulated(starts=(1e-6, 5e-6), troughs=(4.48, 4.48))
     with pytest.raises(bursts.MeasureError, match="two whole cycles"):
