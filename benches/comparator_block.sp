@@ -4,9 +4,9 @@
 *----------------------------------------------------------------------
 * Ramp shape
 *----------------------------------------------------------------------
-* The first pass rises at 8 mV/us and falls at 1 mV/us. The second pass
-* repeats the shape with slow windows around the crossings of the first
-* pass, and gives the static thresholds.
+* The first pass rises at 8 mV/us and falls at 1 mV/us. The second and
+* third passes repeat the shape with ever slower windows around the
+* crossings of the pass before, and the third gives the static thresholds.
 .param low      = {vref-0.01}
 .param high     = {vref+0.01}
 .param rise_lo  = {vref-0.009}
@@ -74,7 +74,7 @@ meas tran kick_v max kick from=kick_at to=kick_to
 setplot tran1
 
 *----------------------------------------------------------------------
-* Slow pass for the static thresholds
+* Slow pass
 *----------------------------------------------------------------------
 * The window starts 5 mV under the fast crossing, which stays below the
 * static threshold while the rising delay is under 600 ns.
@@ -96,17 +96,42 @@ meas tran t_lo when v(out)=half rise=1 from=t_up
 meas tran up_static find v(inn) at=t_up
 meas tran lo_static find v(inn) at=t_lo
 meas tran tail_v find v(xdut.tail) at=t_up
+setplot tran1
+
+*----------------------------------------------------------------------
+* Static pass
+*----------------------------------------------------------------------
+* At 50 mV/ms the gain node still lags, which puts each threshold up to
+* 0.15 mV late at 105 C. A third pass at 5 mV/ms over 0.55 mV windows
+* just inside the second pass's crossings gives the static thresholds.
+let rise_lo_v = tran2.up_static - 0.5m
+let rise_hi_v = tran2.up_static + 0.05m
+let fall_hi_v = tran2.lo_static + 0.5m
+let fall_lo_v = tran2.lo_static - 0.05m
+alterparam rise_lo = $&rise_lo_v
+alterparam rise_hi = $&rise_hi_v
+alterparam fall_hi = $&fall_hi_v
+alterparam fall_lo = $&fall_lo_v
+alterparam rate_up = 5
+alterparam rate_dn = 5
+reset
+run
+let half = 0.5*v(vdd)
+meas tran t_up when v(out)=half fall=1
+meas tran t_lo when v(out)=half rise=1 from=t_up
+meas tran up_static find v(inn) at=t_up
+meas tran lo_static find v(inn) at=t_lo
 
 *----------------------------------------------------------------------
 * Delays from the static crossings
 *----------------------------------------------------------------------
 setplot tran1
-meas tran t_cross_up when v(inn)=tran2.up_static rise=1
-meas tran t_cross_lo when v(inn)=tran2.lo_static fall=1 from=t_out_fall
+meas tran t_cross_up when v(inn)=tran3.up_static rise=1
+meas tran t_cross_lo when v(inn)=tran3.lo_static fall=1 from=t_out_fall
 let delay_rise_ns  = (t_out_fall - t_cross_up)*1e9
 let delay_fall_ns  = (t_out_rise - t_cross_lo)*1e9
-let hyst_mv        = (tran2.up_static - tran2.lo_static)*1e3
-let offset_mv      = ((tran2.up_static + tran2.lo_static)/2 - tran2.v(inp)[0])*1e3
+let hyst_mv        = (tran3.up_static - tran3.lo_static)*1e3
+let offset_mv      = ((tran3.up_static + tran3.lo_static)/2 - tran3.v(inp)[0])*1e3
 let tail_vsd_mv    = (vdd_v - tran2.tail_v)*1e3
 let supply_ua      = -supply*1e6
 
@@ -128,7 +153,7 @@ echo "kick_mv = $&kick_mv"
 * glitch, as does an edge slower than 10 ns.
 set edge_worst = 0
 set glitch_sum = 0
-foreach pass tran1 tran2
+foreach pass tran1 tran2 tran3
   setplot $pass
   let lo = 0.1*v(vdd)[0]
   let hi = 0.9*v(vdd)[0]
