@@ -9,15 +9,18 @@
 * eight bias branches, 1.7 uA at tt and 2.3 uA at ff within the 3 uA budget
 xtail        tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8     w=1     l=4     m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * lvt for headroom at ss and -40 C, 256 um2 each for offset (Avt 10.9 mV um)
-xpair_p      drain_p   inp       tail      tail  sky130_fd_pr__pfet_01v8_lvt w=64    l=4     ad=18.56 as=18.56 pd=128.58 ps=128.58
-xpair_n      drain_n   inn       tail      tail  sky130_fd_pr__pfet_01v8_lvt w=64    l=4     ad=18.56 as=18.56 pd=128.58 ps=128.58
+* Eight fingers share four inner drains, which quarters the drain junction
+* on drain_n, the node that sets the rising delay.
+xpair_p      drain_p   inp       tail      tail  sky130_fd_pr__pfet_01v8_lvt w=64    l=4     nf=8    ad=9.28  as=11.6  pd=2.32  ps=18.9
+xpair_n      drain_n   inn       tail      tail  sky130_fd_pr__pfet_01v8_lvt w=64    l=4     nf=8    ad=9.28  as=11.6  pd=2.32  ps=18.9
 
 *----------------------------------------------------------------------
 * Mirror load
 *----------------------------------------------------------------------
-* lvt keeps the pair out of triode at ff and 105 C, 32 um2 for matching
-xmirror_p    drain_p   drain_p   vss       vss   sky130_fd_pr__nfet_01v8_lvt w=4     l=8     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmirror_n    drain_n   drain_p   vss       vss   sky130_fd_pr__nfet_01v8_lvt w=4     l=8     ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt and W/L = 1 keep the pair out of triode at ff and 105 C, where the
+* tail sits only 0.24 V above the inputs. 64 um2 each for matching.
+xmirror_p    drain_p   drain_p   vss       vss   sky130_fd_pr__nfet_01v8_lvt w=8     l=8     ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_n    drain_n   drain_p   vss       vss   sky130_fd_pr__nfet_01v8_lvt w=8     l=8     ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 *----------------------------------------------------------------------
 * Steered hysteresis
@@ -49,7 +52,7 @@ xsteer_p     drain_p   out       hyst      vdd   sky130_fd_pr__pfet_01v8     w=0
 * Gain stage
 *----------------------------------------------------------------------
 * a quarter of the mirror ratio balances one bias branch at zero input
-xgain        gain      drain_n   vss       vss   sky130_fd_pr__nfet_01v8_lvt w=0.5   l=4     ad=0.145 as=0.145 pd=1.58 ps=1.58
+xgain        gain      drain_n   vss       vss   sky130_fd_pr__nfet_01v8_lvt w=0.5   l=2     ad=0.145 as=0.145 pd=1.58 ps=1.58
 xgain_bias   gain      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8     w=1     l=4     ad=0.29 as=0.29 pd=2.58 ps=2.58
 * While gain is low, drain_n is held one gate voltage above it instead of
 * rising to the tail. It then has tens of millivolts to fall at a rising
