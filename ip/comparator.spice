@@ -6,11 +6,12 @@
 *----------------------------------------------------------------------
 * Tail and input pair
 *----------------------------------------------------------------------
-* eight bias branches, 1.7 uA at tt and 2.3 uA at ff within the 3 uA budget
+* eight bias branches, with the gain branch 1.9 uA at tt and 2.7 uA at ff, 105 C
 xtail        tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8     w=1     l=4     m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * lvt for headroom at ss and -40 C, 256 um2 each for offset (Avt 10.9 mV um)
-* Eight fingers share four inner drains, which quarters the drain junction
-* on drain_n, the node that sets the rising delay.
+* Eight fingers leave each drain as four inner stripes, with half the
+* junction area and almost no sidewall on drain_n, which sets the rising
+* delay.
 xpair_p      drain_p   inp       tail      tail  sky130_fd_pr__pfet_01v8_lvt w=64    l=4     nf=8    ad=9.28  as=11.6  pd=2.32  ps=18.9
 xpair_n      drain_n   inn       tail      tail  sky130_fd_pr__pfet_01v8_lvt w=64    l=4     nf=8    ad=9.28  as=11.6  pd=2.32  ps=18.9
 
