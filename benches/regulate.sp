@@ -18,8 +18,9 @@ bload  nload  0 v = {iload}
 * burst counter
 *----------------------------------------------------------------------
 * Two toggle flops count the rises of pump_on after the opening burst,
-* and the run stops on the third. ngspice's resume after a stop upsets
-* clkgen's flops, so the run stops once and never resumes.
+* and the run stops 0.6 us after the third, so that it holds that burst's
+* trough. ngspice's resume after a stop upsets clkgen's flops, so the run
+* stops once and never resumes.
 vone   none 0 1
 aone   [none]           [one]   counter_in
 apump  [xcore.pump_on]  [pump]  counter_pump
@@ -30,7 +31,7 @@ aout   [third] [nthird] counter_out
 .model counter_in   adc_bridge(in_low = 0.3 in_high = 0.7)
 .model counter_pump adc_bridge(in_low = {0.1*vdd} in_high = {0.9*vdd})
 .model counter_bit  d_tff(ic = 0)
-.model counter_and  d_and
+.model counter_and  d_and(rise_delay = 600n)
 .model counter_out  dac_bridge(out_low = 0 out_high = 1)
 
 * tstop only bounds a run that never reaches its third burst

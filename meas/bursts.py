@@ -19,8 +19,10 @@ import warmstart  # noqa: E402
 
 MERGE_GAP = 1e-6
 
-# four modules, each transferring twice per 2 MHz period
-TRANSFER_RATE = 16e6
+# transfer instants: four modules a quarter period apart, each transferring
+# twice per 500 ns period, so modules 0 and 2 (and 1 and 3) transfer
+# together, eight times a microsecond
+TRANSFER_RATE = 8e6
 
 # pump_on edges, as shares of the supply, and the longest clean edge
 EDGE_LOW = 0.1
@@ -218,11 +220,12 @@ def slope(time, values, start, stop):
 # steady cycles
 #----------------------------------------------------------------------
 def steady_cycles(time, out, runs):
-    """Checks that the first two whole cycles hold no start; returns the module packet in V.
+    """Checks that the first two whole cycles hold no start; returns the packet in V.
 
-    The packet is the output step of one transfer: the charge that the
-    pumps deliver in a cycle, seen as the pause slope times the cycle,
-    over the transfers of the burst.
+    The packet is the output step of one transfer instant: the charge that
+    the pumps deliver in a cycle, seen as the pause slope times the cycle,
+    over the transfer instants of the burst. The trough of the burst after
+    the window counts too, when the run holds 0.5 us of it.
     """
     if len(runs) < 3:
         raise MeasureError(f"{len(runs)} burst starts, fewer than two whole cycles")

@@ -137,8 +137,8 @@ def test_step_on_a_falling_edge_counts():
 def test_packet_known_answer():
     time, columns = regulated()
     runs = bursts.bursts(time, columns["pump_on"], 0.75)
-    # 10 mV/us over a 4 us cycle, delivered in 16 transfers of a 1 us burst
-    assert bursts.steady_cycles(time, columns["out"], runs) * 1e3 == pytest.approx(2.5, rel=0.02)
+    # 10 mV/us over a 4 us cycle, delivered at 8 transfer instants of a 1 us burst
+    assert bursts.steady_cycles(time, columns["out"], runs) * 1e3 == pytest.approx(5.0, rel=0.02)
 
 
 def test_start_in_the_window_fails():
