@@ -10,14 +10,14 @@ vhold hold 0 4.4
 rhold out hold 10
 cload out 0 200p
 
-.tran 5n 8u
+.tran 5n 6u
 
 .control
 save v(out) i(vhold)
 run
 
-* twelve whole module periods of 500 ns, after four from the warm start
-meas tran iavg avg i(vhold) from=2u to=8u
+* eight whole module periods of 500 ns, after four from the warm start
+meas tran iavg avg i(vhold) from=2u to=6u
 let load_ua = 1e6*iavg
 echo "load_ua = $&load_ua"
 

@@ -5,10 +5,10 @@
 
 cload out 0 200p
 
-* The run opens with a burst from just below the setting and then holds
-* 7 us of the pause. meas/bursts.py takes the rest of the pause from out's
+* The run opens with a burst from below the setting and then holds about
+* 8.5 us of the pause. meas/bursts.py takes the rest of the pause from out's
 * slope and checks that it and the pause current are constant.
-.tran 5n 10u
+.tran 5n 9u
 
 .control
 save v(out) v(xcore.pump_on) v(vdd) i(vsup)

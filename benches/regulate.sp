@@ -17,21 +17,31 @@ bload  nload  0 v = {iload}
 *----------------------------------------------------------------------
 * burst counter
 *----------------------------------------------------------------------
-* Two toggle flops count the rises of pump_on after the opening burst,
-* and the run stops 0.6 us after the third, so that it holds that burst's
-* trough. ngspice's resume after a stop upsets clkgen's flops, so the run
-* stops once and never resumes.
-vone   none 0 1
+* Toggle flops count the rises of pump_on after the opening burst, and the
+* run stops 0.6 us after the third, so that it holds that burst's trough.
+* A mismatch sample whose upper threshold lies below the start turns off
+* at once, its first burst has no history, and the run counts a fourth.
+* ngspice's resume after a stop upsets clkgen's flops, so the run stops
+* once and never resumes.
+vone   none   0 1
+vprobe nprobe 0 pwl(0 0 299n 0 300n 1)
 aone   [none]           [one]   counter_in
+aprobe [nprobe]         [probe] counter_in
 apump  [xcore.pump_on]  [pump]  counter_pump
-abit0  one pump  null null bit0 bit0_b counter_bit
+aopen  pump probe null null opened opened_b counter_flop
+abit0  one pump   null null bit0 bit0_b counter_bit
 abit1  one bit0_b null null bit1 bit1_b counter_bit
-athird [bit0 bit1] third counter_and
-aout   [third] [nthird] counter_out
+abit2  one bit1_b null null bit2 bit2_b counter_bit
+athree [bit0 bit1 opened] three counter_and
+afour  [bit2 opened_b]    four  counter_and
+adone  [three four]       done  counter_or
+aout   [done] [ndone] counter_out
 .model counter_in   adc_bridge(in_low = 0.3 in_high = 0.7)
 .model counter_pump adc_bridge(in_low = {0.1*vdd} in_high = {0.9*vdd})
+.model counter_flop d_dff(ic = 0)
 .model counter_bit  d_tff(ic = 0)
-.model counter_and  d_and(rise_delay = 600n)
+.model counter_and  d_and
+.model counter_or   d_or(rise_delay = 600n)
 .model counter_out  dac_bridge(out_low = 0 out_high = 1)
 
 * tstop only bounds a run that never reaches its third burst
@@ -39,8 +49,8 @@ aout   [third] [nthird] counter_out
 
 .control
 save v(out) v(xcore.pump_on) v(vdd) i(vsup) @r.xcore.xdiv.xrt1.rend1[i]
-+ v(nset) v(ntemp) v(nsheet) v(nload) v(nthird)
-stop when v(nthird) > 0.5
++ v(nset) v(ntemp) v(nsheet) v(nload) v(ndone)
+stop when v(ndone) > 0.5
 run
 wrdata regulate.wave v(out) v(xcore.pump_on) v(vdd) i(vsup)
 + @r.xcore.xdiv.xrt1.rend1[i] v(nset) v(ntemp) v(nsheet) v(nload)

@@ -12,12 +12,11 @@
 .param vout0 = {3.785 + 0.1*code}
 .param vstep = {(vout0 - vdd)/3}
 
-* Out starts 15 mV below the setting, under the upper threshold of any
-* mismatch sample, and the comparator starts on, so the run opens with a
-* burst. That burst leaves the divider and the comparator with the history
-* of a steady cycle, which a start from a pause would lack: the speed-up
-* capacitor's charge from the last burst moves the next threshold crossing
-* by a few millivolts.
+* Out starts 15 mV below the setting and the comparator starts on, so the
+* run opens with a burst about as long as a steady one. That burst leaves
+* the divider and the comparator with the history of a steady cycle, which
+* a start from a pause would lack: the speed-up capacitor's charge from the
+* last burst moves the next threshold crossing by a few millivolts.
 .ic v(out)={vout0} v(xcore.pump_on)={vdd}
 
 * modules 0 and 1, half a stacked

@@ -190,11 +190,11 @@ ss_1v45_m40c. The window opened at the first burst after 8 us, which at
 that corner was the recovering burst. From 15 us on, the cycles at every
 corner were steady at 32 to 46 mV peak to peak (4.482 to 4.514 V at
 ss_1v45_m40c). Every core run now starts regulated: the supply holds its
-value in the operating point, clkgen's flops are set to a pause, the
-buckets sit at the levels that the last transfer leaves, out starts 40 mV
-above its setting and the comparator starts off. The run ends on its third
-burst start, and meas/bursts.py fails a window whose first trough lies
-further than one module packet from the later ones.
+value in the operating point, clkgen's flops are set to a pause and the
+buckets sit at the levels that the last transfer leaves (notes 22 and 26
+give where out starts). The regulate run ends just after its third burst
+start, and meas/bursts.py fails a window whose first trough lies further
+than one packet from the later ones.
 
 22. Operating point between the comparator thresholds
 -----------------------------------------------------
@@ -250,7 +250,89 @@ lay 3.2 to 4 mV above the later ones, against a module packet of 1.85 mV
 the cause. In steady cycles the speed-up capacitor still carries charge
 from the last burst when out reaches the lower threshold, so the tap
 crosses at a lower out than after a long pause. Every core run now opens
-with a burst from 15 mV below the setting, which gives the divider and
-the comparator the history of a steady cycle, and the window runs from
-the first burst start after it.
+with a burst from below the setting, which gives the divider and the
+comparator the history of a steady cycle, and the window runs from the
+first burst start after it. At 15 mV below the setting, one mismatch
+sample at ss_1v45_105c (sample 4) had its upper threshold under the start,
+so its comparator turned off at once and its first trough lay 8 mV above
+the later ones against a packet of 5.1 mV (first sign-off run of this
+deck). The runs now start 30 mV below the setting.
+
+27. Gated clock slower than the free-running one
+------------------------------------------------
+
+With the first gated clkgen the loop latency was 6 to 11 ps worse than
+before (clkgen_block, tt_1v55_27c, ss_1v45_m40c and ff_1v65_m40c), because
+the gate's wide PMOS pair loaded clk_b and q_b rose slowly through the
+slave's transmission gate. The clk_b and gclk_b inverters are now 1.26 um
+and 2.52 um wide and the flop's master-inverter PMOS 1.26 um, which leaves
+the latency 42 to 88 ps better than the ungated design at every corner.
+
+28. Comparator plateau and double edge
+--------------------------------------
+
+pump_on crept to 0.7 V for 170 ns before it snapped high, stepped at
+0.75 V on the way down and fell and rose again inside a burst at
+ff_1v65_105c (regulate, first sign-off run), because a plain inverter sat
+on a slow gain node and the hysteresis acted only after out had moved.
+A Schmitt trigger now follows the gain stage, and the hysteresis current
+is always on and only steered, which gives 1.9 to 4.3 ns edges with no
+glitch at every corner, crossing and sample (comparator_block).
+
+29. Comparator delay from a swinging drain
+------------------------------------------
+
+The rising delay on the 8 mV/us ramp was 386 ns at ss_1v45_m40c
+(comparator_block), because drain_n rested near the tail and had to fall
+about 300 mV as an integrator. An lvt clamp from drain_n to the gain node
+holds it one gate voltage above the gain node, which gave 243 ns there.
+The hysteresis stacks had also put about 1.3 pF of gate on drain_p, and the
+hysteresis current now comes from pbias through steering switches.
+
+30. Comparator gain lost at ff, hot
+-----------------------------------
+
+At ff_1v65_105c the hysteresis read 2.7 mV and the offset -1.85 mV with no
+mismatch (comparator_block), because the pair had only 0.13 V across it
+under an lvt mirror at W/L 0.5 and the first stage's gain collapsed. The
+mirror is now 8 um by 8 um, which gives 2.21 mV and -0.88 mV, and the pair
+is drawn in eight fingers, which halves its drain junction and took the
+rising delay at ff_1v65_105c_rhigh_clow from 269 to 234 ns.
+
+31. Comparator thresholds read on a lagging ramp
+------------------------------------------------
+
+The bench's second pass at 50 mV/ms still lagged the gain node at 105 C by
+up to 0.15 mV per threshold, so the hysteresis read 0.21 mV high and the
+rising delay up to 14 ns low at ff_1v65_105c_rhigh_clow (comparator_block).
+A third pass at 5 mV/ms over 0.55 mV windows now gives the static
+thresholds, and the delays count from them.
+
+32. Via enclosures in the driver layout
+---------------------------------------
+
+The first DRC of the lsdrv cell found 376 via-enclosure errors, because
+metal 1 and metal 2 were narrower than the via or stopped at its centre
+(Magic full DRC, lsdrv). Every via now gets its own metal pads. The first
+top-level DRC also found a rail's via stack 0.05 um from the vss line on
+metal 3, and the line was moved onto the stack.
+
+33. Oxide figure from an unset start
+------------------------------------
+
+The burst module added to pump_block for pulse skipping started from an
+operating point with its buckets unset, and its first stack-up put 5.95 V
+from a charge-switch gate to t3 at ff_1v65_105c, over the 5.5 V rating
+(pump_block, extracted). The module now starts from the preset levels of a
+pause, and the largest g5v0d10v5 stress over the run is 4.98 V there.
+
+34. Device bypass and the bias bench
+------------------------------------
+
+Device bypass cut a regulate run from 161 to 115 CPU-s (tt_1v55_27c) with
+the same output within 1.3 mV, but with it on, the bias bench's mirror
+current alternated by about 10% from one time step to the next and never
+settled inside the band, so bias_startup read 8.7 to 20 us at the five
+corners (first sign-off run with bypass). The bias bench turns bypass off
+and reads 1.2 to 1.6 us again.
 

@@ -1,21 +1,21 @@
 Design Review
 =============
 
-The plan of the boost supply was reviewed twice before circuit work: once
-for ordinary operation, limits and mode changes, and budgets, and once more
-for start-up, restart and the production test. The tables below keep each
-failing case, its severity, the fix taken, and the run that covers it.
-Figures are from the schematic, and each names the bench and corner of its
-run. A run marked "not built" does not exist yet.
+The plan of the boost supply was reviewed before circuit work for ordinary
+operation, limits and mode changes, and budgets, once more for start-up,
+restart and the production test, and again after the first sign-off run
+changed the plan. The tables below keep each failing case, its severity,
+the fix taken and the run that covers it. Each figure names its bench and
+corner and says whether it comes from the schematic or from the extracted
+pump module. "Sign-off run" is the clean-clone run of ``.ci/run`` whose
+figures the README gives. A run marked "not built" does not exist yet.
 
 1. First Review
 ---------------
 
-The first review found nine faults in the plan. Each fix is in the
-circuits or benches named below.
-
-The table gives each finding with its severity, the fix in the design,
-and the run that covers it.
+The first review found nine faults in the plan. The table gives each
+finding with its severity, the fix in the design and the run that covers
+it.
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +32,9 @@ and the run that covers it.
        ripple row misses there.
      - Blocks ripple_2n and vout_20u at ss, cold
      - vref is 0.4 V. The pair is pfet_01v8_lvt with its well on the tail.
-     - comparator_block prints tail_vsd_mv, 410 mV at ss_1v45_m40c. regulate
-       runs at every corner (ripple_2n), which is still open at ss, cold.
+     - comparator_block prints tail_vsd_mv, 409 mV at ss_1v45_m40c.
+       regulate runs at every corner and sample (ripple_2n, vout_20u),
+       @RIPPLE_SS@ at ss_1v45_m40c in the sign-off run (extracted module).
    * - 2
      - Charge-switch drive. An NMOS from vdd to t1..t3 driven one vdd above
        its source has about 1.3 V of threshold against 1.45 V of drive at
@@ -41,9 +42,10 @@ and the run that covers it.
      - Blocks load_4v4 and req_equation at ss, cold
      - One lsdrv per half drives the three charge switches from the other
        half's t2, so the gate swings two vdd above the source.
-     - pump_block prints charge_vgs_4v4_v, 1.71 V at ss_1v45_m40c, and
-       load_4v4_ua of one module. forced gives 80.0 and 80.9 uA at the two
-       slow corners (load_4v4). The model bench (req_ratio) is not built.
+     - pump_block prints charge_vgs_4v4_v, 1.33 V at ss_1v45_m40c
+       (extracted). forced gives @FORCED@ at the two slow corners
+       (load_4v4, extracted), and module gives @MODULE@ for one module
+       (module_load_4v4). The model bench (req_ratio) is not built.
    * - 3
      - Non-overlap at the gates. The 3 ns gap of phasegen alone is eaten by
        the drivers of the upper switches.
@@ -51,7 +53,7 @@ and the run that covers it.
      - phasegen takes its NOR feedback from the final phase outputs, and the
        upper switches are timed at their gates.
      - pump_block prints gap_upper_ns, gap_bottom_ns and gap_rectifier_ns,
-       at least 5.5 ns at the four corners run.
+       at least 11.3, 13.7 and 4.7 ns at the five corners (extracted).
    * - 4
      - Ripple budget at ff. Coincident packets, hysteresis, overdrive and
        undershoot add up to 73 to 109 mV.
@@ -59,8 +61,8 @@ and the run that covers it.
      - Comparator delay and hysteresis specified at the tap, one sampling
        stage in clkgen (about 62 ns), and a speed-up capacitor from out to
        the tap.
-     - regulate at every corner (ripple_2n). comparator_block prints both
-       ramp delays.
+     - regulate at every corner and sample, @RIPPLE_ALL@ in the sign-off
+       run (ripple_2n, extracted). comparator_block prints both ramp delays.
    * - 5
      - Divider current at ff, 105 C. ngspice drops the temperature
        coefficient of res_xhigh_po and prints 0.44 uA where silicon draws
@@ -68,14 +70,16 @@ and the run that covers it.
      - Misses a limit in silicon while the run passes
      - The string is 14 MOhm. regulate prints divider_ua with the kit's tc1
        and tc2 put back from the corner's temperature and sheet resistance.
-     - regulate gives 0.453 uA at ff_1v65_105c (divider_current).
+     - regulate gives @DIVIDER_FF@ at ff_1v65_105c in the sign-off run
+       (divider_current).
    * - 6
      - Rectifier well. A well tied to out is forward-biased by up to 1.9 V
        at each stack-up, and in silicon that current goes to the substrate.
      - Load and efficiency lost in silicon
      - Two g5v0d10v5 PMOS switch the well to the higher of t3 and out.
-     - pump_block prints well_forward_max_v, 0.64 to 0.84 V. It is open,
-       see the pending list.
+     - pump_block prints well_forward_max_v, 0.71 to 1.01 V, and
+       substrate_share_pct, at most 2.1e-4 % of the delivered charge
+       (section 6, extracted).
    * - 7
      - Test mode leaves out near 6 V, so a weak module read after a strong
        one shows the strong one, and devices are overstressed.
@@ -97,20 +101,19 @@ and the run that covers it.
      - CI time. About 57 transistor runs, and an idle burst cycle of up to
        190 us.
      - Threatens the CI time
-     - TSTEP of 5 ns, saved nodes only, the idle run over one burst cycle,
-       the regulate window from the first burst start after 8 us, and KLU
-       with looser absolute tolerances.
-     - The CPU time of every bench at tt is in the README's results table.
-
+     - Every core run starts regulated and stops on its third burst start,
+       clkgen's counter stops in the pauses, the idle run holds one burst
+       and part of the pause, saved nodes only, and KLU with device
+       bypass.
+     - The CPU time of every bench at tt and the sum of the sign-off run
+       are in the README, @CPU_SUM@.
 
 2. Second Review
 ----------------
 
 The second review worked three cases through the plan by hand, without
-simulation.
-
-The table gives each case, whether it held for the design, and what was
-done.
+simulation. The table gives each case, its severity, what was done and
+the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -138,12 +141,13 @@ done.
        stays charged, and a rectifier gate far below out conducts backwards
        and drains out.
      - A module that fails here meets every other row
-     - The restart bench presets out to 4.4 V into 2 nF with every bucket
-       and driver node at 0 V, and its row restart_4v4 needs out back
-       within 3% of 4.5 V after 15 us at every corner. The rectifier does
-       conduct backwards at first (out dips to 4.22 to 4.28 V), and the
-       pump recovers to 4.475 to 4.515 V at the five corners.
-     - restart at every corner (restart_4v4).
+     - The restart bench holds out at 4.4 V into 2 nF with every bucket
+       plate and driver output at 0 V in its operating point, with the
+       supply on. Row restart_4v4 needs out back within 3% of 4.5 V after
+       10 us at every corner. Out dips to @RESTART_MIN@ and recovers to
+       @RESTART_END@ (extracted).
+     - restart at every corner (restart_4v4), and the restart module of
+       pump_block for gate oxide (section 6).
    * - 3
      - Test-mode rows pass with the loop still closed or with a dead
        module, because 12 times mon equals out in both cases.
@@ -153,3 +157,280 @@ done.
        toggles and out settles within 5% of the V_NL fitted at typical.
      - testmode bench, not built.
 
+3. Review of the Changes After the First Landing
+------------------------------------------------
+
+The first sign-off run changed the plan in five places, and one more
+review worked cases through those changes. The table gives each finding
+and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 14 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix taken
+     - Test or run
+   * - 10
+     - Regulate in 12 us cannot hold two whole cycles, and a rule that the
+       first and last cycles agree within a quarter fails a steady circuit
+       with unequal packets.
+     - bursts.py fails good runs
+     - Each run stops 0.6 us after its third burst start, counted by two
+       XSPICE toggle flops in the deck. meas/bursts.py takes the window
+       from the first to the third start and fails it when the first trough
+       lies further than one packet (the output step of one transfer
+       instant, measured in the run) from the later troughs.
+     - regulate at every corner and sample (sign-off run). Tests of
+       bursts.py with a start (fails), unequal steady packets (passes) and
+       an opening burst (not a start).
+   * - 11
+     - The bench table did not fit its own cap of 180 CPU-minutes.
+     - CI over its limit on 2 cores
+     - The runs above, and the faults aimed at bias (five runs of a
+       second each) and at LVS.
+     - The README's CPU table: @CPU_SUM@ for the whole sign-off run.
+   * - 12
+     - The testmode read is slow, about 40 us after out settles.
+     - testmode_monitor hits the run's time-out
+     - Not built yet; the testmode bench is on the pending list.
+     - testmode at tt, not built.
+   * - 13
+     - The glitch count could not see a plateau at 0.7 V, because it
+       detected pump_on at half the supply.
+     - A half-level on clkgen's flop passes
+     - meas/bursts.py prints edge_ns, the slowest 10% to 90% time of any
+       pump_on edge, and glitches, every excursion past 10% (or below 90%)
+       of vdd that misses the other level within 10 ns and every rise
+       within 1 us of a fall. Rows pump_on_edge and pump_on_glitches hold
+       them at 10 ns and 0.
+     - regulate at every corner and sample: @EDGE@ and no glitch in the
+       sign-off run. A bursts.py test with the 0.7 V plateau for 170 ns at
+       1.65 V counts it.
+   * - 14
+     - On the extracted module a warm start silently does not apply,
+       because inner nodes are renamed.
+     - The start transient returns in runs that look warm
+     - Initial conditions name only nets of the module's own level, which
+       keep their names. signoff voids a run whose .ic names no node.
+       meas/warmstart.py reads seven preset nodes back at t = 0 and fails
+       the run when one is more than 20 mV off.
+     - Every core bench on the extracted module (regulate, idle, forced,
+       restart, start_off_mv at most @START_OFF@), and the module bench.
+
+4. Findings of the First Sign-off Run
+-------------------------------------
+
+Two faults were read from the waveforms of the first clean-clone sign-off
+run. The table gives each with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 14 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix taken
+     - Test or run
+   * - R1
+     - ripple_2n at ss_1v45_m40c (99.6 mV) came from the bench's start.
+       Every core deck took its operating point with the supply at 0 V, and
+       the window opened on the burst that recovered from it.
+     - A ripple row missed for a bench reason, and a fifth to a third of
+       every regulate run was spent in the start
+     - Every core run starts regulated with the supply at its value, opens
+       with one burst and measures the following cycles (design notes 21,
+       25 and 26).
+     - regulate at every corner and sample, @RIPPLE_ALL@ (sign-off run).
+   * - R2
+     - pump_on was no clean logic edge: a plateau near 0.7 V for 170 ns and
+       a step at 0.75 V on the falling edge at ff_1v65_105c, and chatter
+       inside a burst.
+     - Crowbar current and a possible metastable sample in clkgen
+     - A Schmitt output stage and an always-on steered hysteresis current
+       in the comparator (design note 28).
+     - comparator_block, 1.9 to 4.3 ns and no glitch at the five corners,
+       four crossings and 16 samples. regulate, rows pump_on_edge and
+       pump_on_glitches (sign-off run).
+
+5. Corner Crossings
+-------------------
+
+Each block's shortest bench was run once, outside CI, at the crossings
+that the specification's ranges allow beyond the five locked corners. The
+crossing corners are in benches/crossings.toml. ss_1v45_m40c_rlow_chigh
+and ff_1v65_105c_rhigh_clow hold the transistors at one extreme and the
+passives at the other. No block stopped working at a crossing. The table
+gives the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 16 16 16 16
+
+   * - Block and bench
+     - Figure
+     - ss_1v65_m40c
+     - ff_1v45_105c
+     - ss, res low, cap high
+     - ff, res high, cap low
+   * - comparator, comparator_block
+     - hysteresis, rising delay
+     - 1.587 mV, 232.8 ns
+     - 2.202 mV, 193.1 ns
+     - 1.576 mV, 175.3 ns
+     - 2.204 mV, 233.8 ns
+   * - comparator, comparator_block
+     - edge, glitches, kick-back
+     - 4.02 ns, 0, 1.406 mV
+     - 4.10 ns, 0, 1.883 mV
+     - 4.10 ns, 0, 1.515 mV
+     - 4.04 ns, 0, 1.712 mV
+   * - clkgen, clkgen_block
+     - shortest phase, latency
+     - 249.90 ns, 61.2 ns
+     - 249.90 ns, 61.1 ns
+     - not run, no passives
+     - not run, no passives
+   * - divider, divider_block
+     - tap ratio error, string current
+     - 0.0049%, 0.280 uA
+     - -0.016%, 0.378 uA
+     - 0.0066%, 0.378 uA
+     - -0.025%, 0.280 uA
+   * - bias, bias
+     - settling after a 1 us ramp
+     - 1.48 us
+     - 1.30 us
+     - 1.52 us
+     - 1.30 us
+   * - pump module, module (extracted)
+     - load at 4.4 V
+     - 34.5 uA
+     - 25.5 uA
+     - 26.9 uA
+     - 33.4 uA
+
+The bias bench was also run with a 1 ms supply ramp. Its current stays
+within 10% of the final value from 880 us at ss_1v45_m40c and from 697 us
+at ff_1v65_105c, before the ramp ends, so it follows a slow supply
+without a start-up fault. clkgen's shortest phase of 249.85 to 249.94 ns
+at every corner and crossing is the rise and fall skew of its clock
+drivers, and it stays on the pending list. The comparator's figures at the
+five locked corners are in section 7.
+
+6. Device Ratings and Substrate Injection
+-----------------------------------------
+
+Gate oxide is judged against the kit's ratings: 5.5 V between gate and
+source for the g5v0d10v5 devices and 1.95 V for the 1.8 V devices
+(SkyWater SKY130 PDK documentation, Device Details, "5.0V/10.5V NMOS FET",
+"5.0V/10.5V PMOS FET" and "1.8V NMOS FET", operating voltages). pump_block
+takes the largest gate-to-source, gate-to-drain and gate-to-bulk voltage
+of every device of four modules over 10 us: out held at 4.4 V (forced on),
+no load from 0 V into 20 pF (out reaches 6.18 to 6.41 V, near four vdd as
+in test mode), restart with out at 4.4 V and every bucket and driver
+output at 0 V, and pulse skipping into 2 nF and 20 uA from a preset
+pause. The rectifier well's forward bias drives a replica of the kit's
+vertical PNP (sky130_fd_pr__pnp_05v5_W0p68L0p68) with the emitter area of
+the p+ regions on t3 and on out, and its collector charge is compared with
+the charge delivered at 4.4 V over eight module periods. The table gives
+the figures of the extracted module.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - g5v0d10v5 oxide (rating 5.5 V)
+     - 1.8 V oxide (rating 1.95 V)
+     - Well forward bias
+     - Substrate share
+   * - tt_1v55_27c
+     - 4.95 V
+     - 1.78 V
+     - 0.74 V
+     - 2.4e-5 %
+   * - ss_1v45_m40c
+     - 4.93 V
+     - 1.73 V
+     - 0.77 V
+     - 3.8e-5 %
+   * - ss_1v45_105c
+     - 5.15 V
+     - 1.67 V
+     - 0.71 V
+     - 2.1e-4 %
+   * - ff_1v65_m40c
+     - 4.90 V
+     - 1.89 V
+     - 1.01 V
+     - 1.4e-5 %
+   * - ff_1v65_105c
+     - 4.98 V
+     - 1.86 V
+     - 0.72 V
+     - 9.2e-5 %
+
+Every device stays within its rating in every state. The largest g5v0d10v5
+stress is the charge-switch gate against t3 in the forced module, and the
+largest 1.8 V stress is the bottom switch's gate against b1 when the
+restart module's first stack-up pulls b1 below ground. The well is still
+forward-biased for a few nanoseconds at each stack-up edge, but the charge
+that the vertical PNP would carry to the substrate is below 2.1e-4 % of
+the charge delivered, so the loss in silicon is negligible. An earlier
+burst module that started from an unset operating point showed 5.95 V at
+ff_1v65_105c on its first stack-up. That was the bench's start, and the
+module now starts from a preset pause.
+
+7. Comparator Attempts
+----------------------
+
+The comparator was reworked three times. Two budget figures stay open, and
+the table gives the attempts that were recorded for them. Every attempt ran
+at the five corners and four crossings, and the last two with 16 mismatch
+samples at tt_1v55_27c (comparator_block, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 20 20 20
+
+   * - No.
+     - Design
+     - Hysteresis (1.5 to 2 mV)
+     - Kick-back against hysteresis
+     - Rising delay (250 ns at ff)
+   * - 1
+     - First cut: a preamplifier with hysteresis from two steered lvt NMOS
+       stacks of about 1/40 of the mirror
+     - 1.93 to 2.84 mV
+     - 2.0 to 2.7 mV, over the hysteresis at ff, hot (chatter)
+     - 263 to 386 ns
+   * - 2
+     - Schmitt output stage, an lvt clamp from drain_n to the gain node and
+       a steered hysteresis source of 17 tail units
+     - 1.480 to 2.702 mV
+     - 1.529 against 1.500 mV at ff_1v65_m40c
+     - 269.2 ns at ff_1v65_105c_rhigh_clow
+   * - 3
+     - Attempt 2 with the pair in eight fingers and a W/L = 1 mirror
+       (kept)
+     - 1.514 to 2.214 mV
+     - 1.600 against 1.514 mV at ff_1v65_m40c
+     - 175.3 to 233.8 ns
+   * - 3b
+     - Attempt 3 with a 100 um2 mirror (reverted)
+     - 1.489 to 2.358 mV
+     - 1.563 against 1.539 mV at ff_1v65_m40c
+     - up to 244.9 ns
+
+Two hysteresis sources were screened as well: a steered source of 10 tail
+units (2.54 to 4.20 mV) and a steered lvt stack at 1/80 (1.71 to 6.06 mV).
+The hysteresis is a share of the bias current over the pair's
+weak-inversion transconductance, so it grows with absolute temperature by
+about 1.4 from -40 to 105 C, where the window allows 1.33. A current that
+falls with temperature would be needed, and no kit device at pbias gives
+one that holds across process. The kept design has an offset sigma of
+1.08 mV (3-sigma 3.25 mV, 16 samples) and 1.41 to 2.68 uA of supply.

@@ -6,7 +6,8 @@ sensor-node chip. It runs from one 1.55 V primary cell (1.45 to 1.65 V,
 4.5 V. Four identical three-stage stack-up pump modules, clocked a quarter
 period apart at 2 MHz, are gated on and off together by a Schmitt-trigger
 comparator that watches a res_xhigh_po divider of the output (pulse
-skipping). The circuits are hand-written SPICE on the kit's devices.
+skipping). The circuits are hand-written SPICE on the kit's devices, and
+the pump module is drawn in Magic and simulated from its extraction.
 
 ```
  clk 8 MHz -> clkgen -> ck0..ck3 (2 MHz, 0/90/180/270 deg) -> pump_module x4 -> out
@@ -17,78 +18,113 @@ skipping). The circuits are hand-written SPICE on the kit's devices.
               bias (beta multiplier) -> comparator tail
 ```
 
+clkgen samples pump_on (or force) on the falling clock edge, and that
+sample gates the clock of its Johnson counter and module flops, so in a
+pause only the input buffer and the sampling flop switch. Its flip-flop is
+written once in ip/flop.spice.
+
 ## 1 Results
 
-The figures below come from the schematic (no layout is drawn yet), each
-from the sign-off run of the bench and corner named. Rows are the
+The figures below come from the clean-clone run of `.ci/run` described
+under CPU time, each from the bench and corners named. "Extracted" means
+that the four pump modules were simulated from the extracted layout
+(capacitance only) and the other blocks from their schematics. Rows are the
 specification's and sit at the 4.5 V code unless a code is given.
 
-| Row | Limit | Result (schematic) | Run |
-|---|---|---|---|
-| codes_tt, each code against its setting | at most 3% | 0.004 to 0.17% | regulate, tt_1v55_27c, codes 0 to 7 |
-| vout_20u, output at 20 uA | 4.365 to 4.635 V | 4.480 to 4.508 V | regulate, all five corners |
-| vout_20u_mismatch, four samples a corner | 4.365 to 4.635 V | 4.472 to 4.513 V | regulate, 20 fixed-seed samples |
-| load_4v4, load at 4.4 V, forced on | at least 40 uA | 80.0 uA, 80.9 uA | forced, ss_1v45_m40c, ss_1v45_105c |
-| efficiency_20u | at least 20% | 50.2 to 58.4% | regulate, all five corners |
-| ripple_2n, 20 uA into 2 nF | at most 80 mV | 40 to 50 mV, **99.6 mV at ss_1v45_m40c (not met)** | regulate, all five corners |
-| divider_current, tc put back | at most 0.5 uA | 0.237 to 0.453 uA | regulate, all five corners |
-| startup_200p, 0 V to 4.05 V | at most 15 us | 5.05 to 7.06 us | startup, all five corners |
-| idle_current, no load | at most 10 uA | not measured, the run exceeds its 15-minute budget (open) | idle, tt_1v55_27c |
-| bias_startup | at most 5 us | 1.22 to 1.64 us | bias, all five corners |
-| restart_4v4 (project row), out back after a restart | 4.365 to 4.635 V | 4.475 to 4.515 V, lowest 4.221 V on the way | restart, all five corners |
-| load_4v4_stretch | at least 60 uA | 80.0 uA | forced, ss_1v45_m40c |
-| ripple_2n_stretch | at most 30 mV | 40 to 99.6 mV (not met) | regulate, all five corners |
+| Row | Limit | Result | Netlist | Run |
+|---|---|---|---|---|
+@RESULTS@
 
 The model, test-mode, logic and flow rows have no bench yet and are open.
 
 divider_ua is the string current with the kit's tc1 and tc2 of
 res_xhigh_po put back from the corner's temperature and sheet resistance,
-because ngspice drops them from that resistor's model. The regulate and
-idle figures are taken over whole burst cycles by meas/bursts.py.
+because ngspice drops them from that resistor's model.
 
-The CPU time of one run of each bench at tt_1v55_27c is given below, from
-the sign-off run on 8 cores.
+Every core run starts regulated: the supply holds its value from the
+operating point, clkgen's flops are set to a pause, and the buckets sit at
+the levels that the last transfer leaves. Out starts 15 mV below its
+setting with the comparator on, so the run opens with one burst about as
+long as a steady one, which gives the divider's speed-up capacitor the
+history of a steady cycle. A mismatch sample whose upper threshold lies
+below that start turns off at once, so its next burst has no such history,
+and the run counts and skips one burst more. The regulate run stops 0.6 us
+after its third counted burst start. meas/bursts.py takes the figures from
+the first to the third burst start after the opening, and fails the run
+when the first trough lies further than one packet (the output step of
+one transfer instant, measured in the run) from the later troughs, or when
+fewer than two whole cycles are there. It also prints edge_ns, the slowest
+10% to 90% time of any pump_on edge, and glitches. meas/warmstart.py fails
+a run whose preset nodes start more than 20 mV off their levels.
 
-| Bench | Simulated time | CPU time at tt_1v55_27c |
-|---|---|---|
-| regulate | 30 us | 8.7 min (7.3 min for the code 7 run) |
-| startup | 20 us | 5.5 min |
-| restart | 15 us | 4.6 min |
-| forced | 10 us | 3.6 to 4.0 min (slow corners) |
-| idle | up to 300 us | over 60 min, stopped at its budget of 15 min |
-| bias | 20 us | 1 s |
+The idle figure is made from one burst cycle without simulating the whole
+pause, which lasts about 125 us at tt_1v55_27c. The run lasts 9 us and
+opens with the burst. meas/bursts.py checks that the supply current and
+out's slope are constant over the two halves of the pause after 2 us of
+settling (within 5% and 10%), takes the rest of the pause from out's slope
+down to its level at the burst start, and averages the burst's charge and
+the pause current over that whole cycle.
 
-The whole sign-off runs 52 transistor-level simulations and takes about
-55 minutes on 8 cores with the idle run stopped at 15 minutes. The core's
-decks are about twice as slow as their budgets, which is an open item.
+The drawn module is 407 um by 222 um. Its bottom-plate ratios from the
+extraction are given below, parasitic capacitance of each bucket's lower
+plate over the bucket's 14.54 pF at typical.
 
-Open items, with the figures of rows not met yet, are listed in
-signoff/pending.
+| Bucket | To vss | To other nets | Ratio, typical | Ratio, low capacitance |
+|---|---|---|---|---|
+| b1_a, b1_b | 126.0 fF | 5.6 fF | 0.90% | 1.02% |
+| b2_a, b2_b | 120.0 fF | 12.2 fF | 0.91% | 1.03% |
+| b3_a, b3_b | 122.2 fF | 10.4 fF | 0.91% | 1.03% |
 
-## 2 Running it
+Magic also reports 647.6 fF from metal 4 over metal 3 between the two
+plates of every bucket, which the MIM top plate shields in silicon. It is
+left out of the ratios above but stays in the extracted netlist, so every
+bucket is about 4.5% large in the extracted runs (pending list).
+
+![Pump module layout](doc/pump_module_layout.png)
+
+## 2 CPU time
+
+CI may run on a machine with two cores and must finish in 120 minutes,
+so the whole sign-off run has a budget of 120 CPU-minutes. The table gives
+the CPU time of one run of each bench at tt_1v55_27c, taken from the
+same clean-clone run on 8 cores.
+
+| Bench | Simulated time | CPU time at tt_1v55_27c | Runs |
+|---|---|---|---|
+@CPU@
+
+@CPU_TOTAL@
+
+## 3 Running it
 
 The sign-off tool `signoff` is required; the project builds on it and does
 not ship it. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failure is on the open list, signoff/pending, which the
-test command prints. ngspice and the SKY130 kit under `$PDK_ROOT` are
-required too.
+test command prints. ngspice, Magic, Netgen, KLayout and the SKY130 kit
+under `$PDK_ROOT` are required too.
 
 | Command | What it does |
 |---|---|
 | `make regulate` | Main job: the regulate bench at tt_1v55_27c, printing its figures |
-| `make test` | Every bench at every corner through `signoff run`, then the open items |
+| `make test` | Measurement tests, the layout, every configuration through `signoff run`, then the open items |
 | `make bench BENCH=startup CORNER=ss_1v45_m40c` | One bench at one corner |
+| `make layout` | The pump module's GDS under build/layout/ |
+| `make layout-png` | The layout picture in doc/ |
 
 On a fresh machine, `bash .ci/run` installs what is missing (make,
-python3, patch and pytest) and runs `make test`.
+python3, patch and pytest), checks the machine's tools and runs
+`make test`. Block benches and the crossing corners are run by hand, for
+example `signoff sim benches/crossings.toml module --corner
+ff_1v45_105c`; pump_block needs `--at extracted=0` with `--schematic`.
 
-## 3 Files
+## 4 Files
 
 | Folder | Contents |
 |---|---|
-| ip/ | One block a file: bias, clkgen, comparator, divider, lsdrv, phasegen, pump_module, and boost_core that wires them |
-| benches/ | ngspice decks of the rows and the block benches |
-| meas/ | bursts.py, the whole-burst-cycle figures of regulate and idle |
-| tests/ | pytest tests of the measurement script |
-| signoff/ | boost.limits.toml (locked copy of the specification's rows), boost.toml, pending |
-| doc/ | design_review.rst and design_notes.rst |
+| ip/ | One block a file: bias, clkgen with flop, comparator, divider, lsdrv, phasegen, pump_module, and boost_core that wires them |
+| layout/ | pump_module.tcl, the module drawn from the kit's generators, and the picture script |
+| benches/ | ngspice decks of the rows and the block benches, the warm start, and crossings.toml |
+| meas/ | bursts.py (whole burst cycles) and warmstart.py (preset check) |
+| tests/ | pytest tests of the measurement scripts, and faults/ with the planted bugs |
+| signoff/ | boost.limits.toml and pump_module.limits.toml (locked copies), boost.toml, pump_module.toml, pending |
+| doc/ | design_review.rst, design_notes.rst and the layout picture |
