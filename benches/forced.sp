@@ -10,14 +10,14 @@ vhold hold 0 4.4
 rhold out hold 10
 cload out 0 200p
 
-.tran 5n 6u
+.tran 5n 5u
 
 .control
 save v(out) i(vhold)
 run
 
-* eight whole module periods of 500 ns, after four from the warm start
-meas tran iavg avg i(vhold) from=2u to=6u
+* eight whole module periods of 500 ns, after two from the warm start
+meas tran iavg avg i(vhold) from=1u to=5u
 let load_ua = 1e6*iavg
 echo "load_ua = $&load_ua"
 

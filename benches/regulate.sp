@@ -18,11 +18,14 @@ bload  nload  0 v = {iload}
 * burst counter
 *----------------------------------------------------------------------
 * Toggle flops count the rises of pump_on after the opening burst, and the
-* run stops 0.6 us after the third, so that it holds that burst's trough.
-* A mismatch sample whose upper threshold lies below the start turns off
-* at once, its first burst has no history, and the run counts a fourth.
-* ngspice's resume after a stop upsets clkgen's flops, so the run stops
-* once and never resumes.
+* run stops 0.6 us after the last one, so that it holds that burst's
+* trough; meas/bursts.py measures the last two whole cycles. Three rises
+* do at 1.55 and 1.65 V. At 1.45 V the first cycle after the opening still
+* lies up to 7 mV off the later ones, so the run counts a fourth. A
+* mismatch sample whose upper threshold lies below the start turns off at
+* once, so its first burst has no history and it counts one more. ngspice's
+* resume after a stop upsets clkgen's flops, so the run stops once.
+.param settle = {vdd < 1.5 ? 1 : 0}
 vone   none   0 1
 vprobe nprobe 0 pwl(0 0 299n 0 300n 1)
 aone   [none]           [one]   counter_in
@@ -32,17 +35,17 @@ aopen  pump probe null null opened opened_b counter_flop
 abit0  one pump   null null bit0 bit0_b counter_bit
 abit1  one bit0_b null null bit1 bit1_b counter_bit
 abit2  one bit1_b null null bit2 bit2_b counter_bit
-athree [bit0 bit1 opened] three counter_and
-afour  [bit2 opened_b]    four  counter_and
-adone  [three four]       done  counter_or
+alevel [bit0 bit1 bit2 opened] [nbit0 nbit1 nbit2 nopened] counter_out
+breach nreach 0 v = v(nbit0) + 2*v(nbit1) + 4*v(nbit2) > 3.5 - v(nopened) + {settle} ? 1 : 0
+areach [nreach] [reach] counter_in
+adone  reach done counter_delay
 aout   [done] [ndone] counter_out
-.model counter_in   adc_bridge(in_low = 0.3 in_high = 0.7)
-.model counter_pump adc_bridge(in_low = {0.1*vdd} in_high = {0.9*vdd})
-.model counter_flop d_dff(ic = 0)
-.model counter_bit  d_tff(ic = 0)
-.model counter_and  d_and
-.model counter_or   d_or(rise_delay = 600n)
-.model counter_out  dac_bridge(out_low = 0 out_high = 1)
+.model counter_in    adc_bridge(in_low = 0.3 in_high = 0.7)
+.model counter_pump  adc_bridge(in_low = {0.1*vdd} in_high = {0.9*vdd})
+.model counter_flop  d_dff(ic = 0)
+.model counter_bit   d_tff(ic = 0)
+.model counter_delay d_buffer(rise_delay = 600n)
+.model counter_out   dac_bridge(out_low = 0 out_high = 1)
 
 * tstop only bounds a run that never reaches its third burst
 .tran 5n 40u

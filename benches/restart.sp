@@ -26,13 +26,13 @@ cload out 0 2n
 bstart nstart 0 v = 4.4
 bzero  nzero  0 v = 0
 
-.tran 5n 8u
+.tran 5n 5u
 
 .control
 save v(out) v(nstart) v(nzero) v(xcore.xpm0.t3_a) v(xcore.xpm3.charge_gate_b)
 run
 meas tran vlow min v(out)
-meas tran vend find v(out) at=8u
+meas tran vend find v(out) at=5u
 echo "restart_min_v = $&vlow"
 echo "vout_v = $&vend"
 wrdata start.wave v(out) v(nstart) v(xcore.xpm0.t3_a) v(nzero) v(xcore.xpm3.charge_gate_b) v(nzero)

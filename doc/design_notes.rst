@@ -336,3 +336,27 @@ settled inside the band, so bias_startup read 8.7 to 20 us at the five
 corners (first sign-off run with bypass). The bias bench turns bypass off
 and reads 1.2 to 1.6 us again.
 
+35. First cycle off at 1.45 V
+-----------------------------
+
+With the opening burst, the first measured trough still lay 7.0 mV below
+the later ones at ss_1v45_m40c and 6.0 mV above them in its mismatch
+sample 4, against packets of 4.2 and 4.7 mV (regulate, clean-clone run of
+this deck), while every run at 1.55 and 1.65 V passed. The speed-up
+capacitor gives the tap about three times the divider's ratio for fast
+steps, and the excess decays over microseconds, so each threshold crossing
+depends on the height of the last peak, and the loop settles from its
+start by about a quarter each cycle. Runs at 1.45 V now count a fourth
+burst start, and meas/bursts.py measures the last two whole cycles of
+every run.
+
+36. Smaller speed-up capacitor
+------------------------------
+
+Two 7 um by 7 um units in place of the 14 um by 14 um pair bring the
+speed-up network near the divider's own ratio and shorten its memory, but
+they also remove the lead that the loop relies on. The ripple rose to 56
+and 60 mV and the cycle to about 7.5 us (regulate, ss_1v45_m40c, nominal
+and sample 4), which doubles the CPU of every regulate run, so the
+14 um units stay.
+

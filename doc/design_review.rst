@@ -178,11 +178,13 @@ and the run that covers it.
        first and last cycles agree within a quarter fails a steady circuit
        with unequal packets.
      - bursts.py fails good runs
-     - Each run stops 0.6 us after its third burst start, counted by two
-       XSPICE toggle flops in the deck. meas/bursts.py takes the window
-       from the first to the third start and fails it when the first trough
-       lies further than one packet (the output step of one transfer
-       instant, measured in the run) from the later troughs.
+     - Each run opens with a burst and stops 0.6 us after its third
+       counted burst start (a fourth at 1.45 V, and one more where the
+       opening burst turns off at once), counted by XSPICE toggle flops in
+       the deck. meas/bursts.py takes the last two whole cycles and fails
+       them when the first trough lies further than one packet (the output
+       step of one transfer instant, measured in the run) from the later
+       troughs.
      - regulate at every corner and sample (sign-off run). Tests of
        bursts.py with a start (fails), unequal steady packets (passes) and
        an opening burst (not a start).
@@ -242,8 +244,8 @@ run. The table gives each with its fix and the run that covers it.
      - A ripple row missed for a bench reason, and a fifth to a third of
        every regulate run was spent in the start
      - Every core run starts regulated with the supply at its value, opens
-       with one burst and measures the following cycles (design notes 21,
-       25 and 26).
+       with one burst and measures its last two cycles (design notes 21,
+       25, 26 and 35).
      - regulate at every corner and sample, @RIPPLE_ALL@ (sign-off run).
    * - R2
      - pump_on was no clean logic edge: a plateau near 0.7 V for 170 ns and

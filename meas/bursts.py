@@ -24,10 +24,6 @@ MERGE_GAP = 1e-6
 # together, eight times a microsecond
 TRANSFER_RATE = 8e6
 
-# An opening burst shorter than this leaves the next burst without the
-# history of a steady cycle, and that burst is skipped too.
-OPENING_LEAST = 0.3e-6
-
 # pump_on edges, as shares of the supply, and the longest clean edge
 EDGE_LOW = 0.1
 EDGE_HIGH = 0.9
@@ -272,8 +268,8 @@ def regulate_figures(time, columns):
     vdd = supply_level(columns)
     runs = bursts(time, columns["pump_on"], 0.5 * vdd)
     if runs and runs[0][0] == time[0]:
-        opened = runs[0][1] - time[0] >= OPENING_LEAST
-        runs = runs[1:] if opened else runs[2:]
+        runs = runs[1:]
+    runs = runs[-3:]
     packet = steady_cycles(time, columns["out"], runs)
     first, last = runs[0][0], runs[2][0]
 

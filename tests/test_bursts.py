@@ -169,8 +169,8 @@ def test_opening_burst_is_not_a_start():
     assert figures["vout_v"] == pytest.approx(4.495, abs=1e-4)
 
 
-def test_short_opening_burst_skips_the_next_one():
-    # the opening burst ends 0.2 us into the run, and the burst after it has no history
+def test_window_is_the_last_two_cycles():
+    # a run that counted one burst more measures its last two cycles only
     time, columns = regulated(starts=(-0.8e-6, 3.5e-6, 7.5e-6, 11.5e-6, 15.5e-6),
                               troughs=(4.47, 4.46, 4.48, 4.48, 4.48))
     figures = bursts.regulate_figures(time, columns)

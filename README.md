@@ -48,9 +48,10 @@ setting with the comparator on, so the run opens with one burst about as
 long as a steady one, which gives the divider's speed-up capacitor the
 history of a steady cycle. A mismatch sample whose upper threshold lies
 below that start turns off at once, so its next burst has no such history,
-and the run counts and skips one burst more. The regulate run stops 0.6 us
-after its third counted burst start. meas/bursts.py takes the figures from
-the first to the third burst start after the opening, and fails the run
+and the run counts one burst more. At 1.45 V the loop settles more slowly
+from the start, so those runs count one more as well. The regulate run
+stops 0.6 us after its last counted burst start. meas/bursts.py takes the
+figures over the last two whole cycles of the run, and fails the run
 when the first trough lies further than one packet (the output step of
 one transfer instant, measured in the run) from the later troughs, or when
 fewer than two whole cycles are there. It also prints edge_ns, the slowest
