@@ -348,7 +348,10 @@ steps, and the excess decays over microseconds, so each threshold crossing
 depends on the height of the last peak, and the loop settles from its
 start by about a quarter each cycle. Runs at 1.45 V now count a fourth
 burst start, and meas/bursts.py measures the last two whole cycles of
-every run.
+every run. That cleared ss_1v45_m40c, but mismatch sample 3 at
+ss_1v45_105c still has troughs of 4.4649, 4.4736 and 4.4765 V over its last
+two cycles against a packet of 3.79 mV, and stays on the pending list. The
+fourth burst also took the sign-off run's CPU time over its plan.
 
 36. Smaller speed-up capacitor
 ------------------------------

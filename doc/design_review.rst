@@ -34,7 +34,7 @@ it.
      - vref is 0.4 V. The pair is pfet_01v8_lvt with its well on the tail.
      - comparator_block prints tail_vsd_mv, 409 mV at ss_1v45_m40c.
        regulate runs at every corner and sample (ripple_2n, vout_20u),
-       @RIPPLE_SS@ at ss_1v45_m40c in the sign-off run (extracted module).
+       39.6 mV at ss_1v45_m40c in the sign-off run (extracted module).
    * - 2
      - Charge-switch drive. An NMOS from vdd to t1..t3 driven one vdd above
        its source has about 1.3 V of threshold against 1.45 V of drive at
@@ -43,8 +43,8 @@ it.
      - One lsdrv per half drives the three charge switches from the other
        half's t2, so the gate swings two vdd above the source.
      - pump_block prints charge_vgs_4v4_v, 1.33 V at ss_1v45_m40c
-       (extracted). forced gives @FORCED@ at the two slow corners
-       (load_4v4, extracted), and module gives @MODULE@ for one module
+       (extracted). forced gives 76.3 and 80.3 uA at the two slow corners
+       (load_4v4, extracted), and module gives 19.4 and 20.2 uA for one module
        (module_load_4v4). The model bench (req_ratio) is not built.
    * - 3
      - Non-overlap at the gates. The 3 ns gap of phasegen alone is eaten by
@@ -61,7 +61,7 @@ it.
      - Comparator delay and hysteresis specified at the tap, one sampling
        stage in clkgen (about 62 ns), and a speed-up capacitor from out to
        the tap.
-     - regulate at every corner and sample, @RIPPLE_ALL@ in the sign-off
+     - regulate at every corner and sample, 35.8 to 43.9 mV at the five corners and 25.8 to 47.1 mV over 19 of the 20 samples in the sign-off
        run (ripple_2n, extracted). comparator_block prints both ramp delays.
    * - 5
      - Divider current at ff, 105 C. ngspice drops the temperature
@@ -70,7 +70,7 @@ it.
      - Misses a limit in silicon while the run passes
      - The string is 14 MOhm. regulate prints divider_ua with the kit's tc1
        and tc2 put back from the corner's temperature and sheet resistance.
-     - regulate gives @DIVIDER_FF@ at ff_1v65_105c in the sign-off run
+     - regulate gives 0.455 uA at ff_1v65_105c in the sign-off run
        (divider_current).
    * - 6
      - Rectifier well. A well tied to out is forward-biased by up to 1.9 V
@@ -144,8 +144,8 @@ the run that covers it.
      - The restart bench holds out at 4.4 V into 2 nF with every bucket
        plate and driver output at 0 V in its operating point, with the
        supply on. Row restart_4v4 needs out back within 3% of 4.5 V after
-       10 us at every corner. Out dips to @RESTART_MIN@ and recovers to
-       @RESTART_END@ (extracted).
+       10 us at every corner. Out dips to 4.366 V and recovers to
+       4.483 to 4.510 V (extracted).
      - restart at every corner (restart_4v4), and the restart module of
        pump_block for gate oxide (section 6).
    * - 3
@@ -185,9 +185,11 @@ and the run that covers it.
        them when the first trough lies further than one packet (the output
        step of one transfer instant, measured in the run) from the later
        troughs.
-     - regulate at every corner and sample (sign-off run). Tests of
-       bursts.py with a start (fails), unequal steady packets (passes) and
-       an opening burst (not a start).
+     - regulate at every corner and sample (sign-off run), which refuses
+       sample 3 at ss_1v45_105c, whose troughs still move by 2.3 packets
+       (pending list). Tests of bursts.py with a start (fails), unequal
+       steady packets (passes), an opening burst and a run that counted
+       one burst more.
    * - 11
      - The bench table did not fit its own cap of 180 CPU-minutes.
      - CI over its limit on 2 cores
@@ -208,8 +210,8 @@ and the run that covers it.
        of vdd that misses the other level within 10 ns and every rise
        within 1 us of a fall. Rows pump_on_edge and pump_on_glitches hold
        them at 10 ns and 0.
-     - regulate at every corner and sample: @EDGE@ and no glitch in the
-       sign-off run. A bursts.py test with the 0.7 V plateau for 170 ns at
+     - regulate at every corner and at 19 of the 20 samples: 0.35 to
+       1.53 ns and no glitch in the sign-off run. A bursts.py test with the 0.7 V plateau for 170 ns at
        1.65 V counts it.
    * - 14
      - On the extracted module a warm start silently does not apply,
@@ -220,7 +222,7 @@ and the run that covers it.
        meas/warmstart.py reads seven preset nodes back at t = 0 and fails
        the run when one is more than 20 mV off.
      - Every core bench on the extracted module (regulate, idle, forced,
-       restart, start_off_mv at most @START_OFF@), and the module bench.
+       restart, start_off_mv at most 0.104 mV), and the module bench.
 
 4. Findings of the First Sign-off Run
 -------------------------------------
@@ -246,7 +248,7 @@ run. The table gives each with its fix and the run that covers it.
      - Every core run starts regulated with the supply at its value, opens
        with one burst and measures its last two cycles (design notes 21,
        25, 26 and 35).
-     - regulate at every corner and sample, @RIPPLE_ALL@ (sign-off run).
+     - regulate at every corner and sample, 35.8 to 43.9 mV at the five corners and 25.8 to 47.1 mV over 19 of the 20 samples (sign-off run).
    * - R2
      - pump_on was no clean logic edge: a plateau near 0.7 V for 170 ns and
        a step at 0.75 V on the falling edge at ff_1v65_105c, and chatter

@@ -33,7 +33,22 @@ specification's and sit at the 4.5 V code unless a code is given.
 
 | Row | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
-@RESULTS@
+| codes_tt, each code against its setting | at most 3% | 0.010 to 0.131% | extracted pump module | regulate, tt_1v55_27c, codes 0 to 7 |
+| vout_20u, output at 20 uA | 4.365 to 4.635 V | 4.4907 to 4.5022 V | extracted pump module | regulate, five corners |
+| vout_20u_mismatch | 4.365 to 4.635 V | 4.4752 to 4.5015 V, 19 of 20 samples (pending list) | extracted pump module | regulate, four fixed-seed samples at each corner |
+| load_4v4, load at 4.4 V, forced on | at least 40 uA | 76.3 to 80.3 uA | extracted pump module | forced, ss_1v45_m40c and ss_1v45_105c |
+| module_load_4v4, one module at 4.4 V | at least 10 uA | 19.4 to 20.2 uA | extracted module | module, ss_1v45_m40c and ss_1v45_105c |
+| efficiency_20u | at least 20% | 50.4 to 56.7% | extracted pump module | regulate, five corners |
+| ripple_2n, 20 uA into 2 nF | at most 80 mV | 35.8 to 43.9 mV, samples 25.8 to 47.1 mV | extracted pump module | regulate, five corners and 19 samples |
+| divider_current, tc put back | at most 0.5 uA | 0.236 to 0.455 uA | extracted pump module | regulate, five corners |
+| startup_200p, 0 V to 4.05 V | at most 15 us | 5.50 to 7.83 us | extracted pump module | startup, five corners |
+| idle_current, no load | at most 10 uA | 4.34 uA | extracted pump module | idle, tt_1v55_27c |
+| bias_startup | at most 5 us | 1.22 to 1.64 us | schematic | bias, five corners |
+| restart_4v4 (project row), out 5 us after a restart | 4.365 to 4.635 V | 4.483 to 4.510 V | extracted pump module | restart, five corners |
+| pump_on_edge (project row) | at most 10 ns | 0.53 to 1.19 ns, samples 0.35 to 1.53 ns | extracted pump module | regulate, five corners and 19 samples |
+| pump_on_glitches (project row) | 0 | 0, samples 0 | extracted pump module | regulate, five corners and 19 samples |
+| load_4v4_stretch | at least 60 uA | 76.3 to 80.3 uA | extracted pump module | forced, slow corners |
+| ripple_2n_stretch | at most 30 mV | 35.8 to 43.9 mV (not met) | extracted pump module | regulate, five corners |
 
 The model, test-mode, logic and flow rows have no bench yet and are open.
 
