@@ -106,7 +106,7 @@ it.
        and part of the pause, saved nodes only, and KLU with device
        bypass.
      - The CPU time of every bench at tt and the sum of the sign-off run
-       are in the README, @CPU_SUM@.
+       are in the README, 173.7 CPU-minutes in the last clean-clone run, over the 120 planned (pending list).
 
 2. Second Review
 ----------------
@@ -195,7 +195,7 @@ and the run that covers it.
      - CI over its limit on 2 cores
      - The runs above, and the faults aimed at bias (five runs of a
        second each) and at LVS.
-     - The README's CPU table: @CPU_SUM@ for the whole sign-off run.
+     - The README's CPU table: 173.7 CPU-minutes in the last clean-clone run, over the 120 planned (pending list) for the whole sign-off run.
    * - 12
      - The testmode read is slow, about 40 us after out settles.
      - testmode_monitor hits the run's time-out

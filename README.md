@@ -101,15 +101,30 @@ bucket is about 4.5% large in the extracted runs (pending list).
 ## 2 CPU time
 
 CI may run on a machine with two cores and must finish in 120 minutes,
-so the whole sign-off run has a budget of 120 CPU-minutes. The table gives
-the CPU time of one run of each bench at tt_1v55_27c, taken from the
-same clean-clone run on 8 cores.
+so the whole sign-off run must stay within 180 CPU-minutes, and the plan
+gives it 120. The table gives the time of one run of each bench, at
+tt_1v55_27c unless a corner is named, and the runs of each bench in all,
+from the same clean-clone run on 8 cores.
 
-| Bench | Simulated time | CPU time at tt_1v55_27c | Runs |
+| Bench | Simulated time | One run | Runs and time in all |
 |---|---|---|---|
-@CPU@
+| regulate | an opening burst, then to 0.6 us after the third counted burst start (the fourth at 1.45 V), 11 to 22 us | 217 s | 33 runs, 153.7 min |
+| startup | to t90, 5.5 to 7.8 us | 89 s | 5 runs, 8.9 min |
+| restart | 5 us | 72 s | 5 runs, 5.8 min |
+| forced | 5 us | 101 s at ss_1v45_m40c | 2 runs, 3.6 min |
+| idle | 9 us | 70 s | 1 run, 1.2 min |
+| bias | 20 us | under 1 s | 5 runs, and 5 more for the planted fault |
+| module | 8 us, one module | 8 s at ss_1v45_m40c | 2 runs, 0.2 min |
 
-@CPU_TOTAL@
+Each time is the elapsed time of the run in that sign-off, where every
+ngspice run has one thread and at most eight run at once, so it stands
+for the run's CPU time. The whole `.ci/run` took 173.7 CPU-minutes (User
+time of `/usr/bin/time -v`) and 23.0 minutes on 8 cores. An earlier
+clean-clone run of the same benches took 154 CPU-minutes, so the figure
+moves by about a tenth with the machine's load. Both are over the 120
+CPU-minutes planned and within the 180 that a 2-core CI machine allows,
+and the overrun is on the pending list. Regulate takes nine tenths of it,
+and its ten runs at 1.45 V, which count a fourth burst, take 63.5 minutes.
 
 ## 3 Running it
 
@@ -131,7 +146,8 @@ On a fresh machine, `bash .ci/run` installs what is missing (make,
 python3, patch and pytest), checks the machine's tools and runs
 `make test`. Block benches and the crossing corners are run by hand, for
 example `signoff sim benches/crossings.toml module --corner
-ff_1v45_105c`; pump_block needs `--at extracted=0` with `--schematic`.
+ff_1v45_105c`. pump_block simulates the extracted module; on the schematic it
+needs `--schematic --at extracted=0`, because inner node names differ.
 
 ## 4 Files
 
