@@ -358,7 +358,7 @@ fourth burst also took the sign-off run's CPU time over its plan.
 
 Two 7 um by 7 um units in place of the 14 um by 14 um pair bring the
 speed-up network near the divider's own ratio and shorten its memory, but
-they also remove the lead that the loop relies on. The ripple rose to 56
+they also remove the phase advance that the loop relies on. The ripple rose to 56
 and 60 mV and the cycle to about 7.5 us (regulate, ss_1v45_m40c, nominal
 and sample 4), which doubles the CPU of every regulate run, so the
 14 um units stay.
