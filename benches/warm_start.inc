@@ -1,5 +1,5 @@
 *----------------------------------------------------------------------
-* warm_start.inc  regulated start at the end of a burst
+* warm_start.inc  regulated start at the end of a pause
 *----------------------------------------------------------------------
 * A run that starts here begins as a pause of pulse skipping ends: every
 * module stopped with ck0 and ck1 low and ck2 and ck3 high, and the

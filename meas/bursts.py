@@ -220,7 +220,7 @@ def slope(time, values, start, stop):
 # steady cycles
 #----------------------------------------------------------------------
 def steady_cycles(time, out, runs):
-    """Checks that the first two whole cycles hold no start; returns the packet in V.
+    """Checks that the two whole cycles of runs hold no start; returns the packet in V.
 
     The packet is the output step of one transfer instant: the charge that
     the pumps deliver in a cycle, seen as the pause slope times the cycle,
