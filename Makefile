@@ -5,7 +5,7 @@ CONFIG  ?= signoff/boost.toml
 CORNER  ?= tt_1v55_27c
 CONFIGS  = signoff/pump_module.toml signoff/boost.toml
 
-.PHONY: all setup regulate bench test unit signoff pending clean layout layout-png
+.PHONY: all setup regulate bench test unit signoff pending clean layout extract layout-png
 
 all: test
 
@@ -18,11 +18,11 @@ setup:
 	for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
 # main job: the regulate bench at typical, figures printed
-regulate: setup layout
+regulate: setup extract
 	signoff sim $(CONFIG) regulate --corner $(CORNER) --samples 0 --at code=7
 
 # any one bench at one corner, for example make bench BENCH=startup
-bench: setup layout
+bench: setup extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # measurement tests, the layout, the whole sign-off, then the open items
@@ -32,7 +32,7 @@ unit:
 	python3 -m pytest -q tests
 
 # every configuration in signoff/, each whole; both run before the verdict
-signoff: setup layout
+signoff: setup extract
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
@@ -43,6 +43,12 @@ pending:
 layout:
 	rm -rf build/layout
 	magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pump_module.tcl </dev/null
+
+# the module as the core benches simulate it: Magic's extraction with the
+# fingers of each transistor merged into one device
+extract: layout
+	signoff extract signoff/pump_module.toml pump_module
+	python3 layout/merge_fingers.py build/extracted/pump_module.spice build/extracted/pump_module_merged.spice
 
 # picture of the drawn module for the documentation
 layout-png: layout

@@ -17,10 +17,6 @@ vmeas dl 0 0
 * end, for runs with a slow ramp
 bstop nstop 0 v = {tstop}
 bramp nramp 0 v = {tramp}
-* With device bypass, which the core runs use, the mirror current here
-* alternates by about 10% from one time step to the next, so this bench
-* turns bypass off.
-.options bypass=0
 .tran 10n {tstop}
 .control
 run

@@ -3,6 +3,16 @@
 .include $ROOT/benches/core_harness.inc
 .include $ROOT/benches/warm_start.inc
 
+* The run starts in a pause, out 5 mV above the setting and the comparator
+* off, so that the first burst is the loop's own. The divider forgets a
+* burst within one pause, and the tap's lag behind the falling out builds
+* up within about 2 us of it. The static lower threshold lies about 6 mV
+* below the setting at tt_1v55_27c, and 5 mV below it the comparator
+* turned on at once. A mismatch sample whose lower threshold lies above
+* the start still does; its opening burst is not counted.
+.param vout0    = {3.805 + 0.1*code}
+.param pump_on0 = 0
+
 * load, 2 nF and 20 uA
 .param iload = 20u
 cload out 0 2n
@@ -17,17 +27,14 @@ bload  nload  0 v = {iload}
 *----------------------------------------------------------------------
 * burst counter
 *----------------------------------------------------------------------
-* Toggle flops count the rises of pump_on after the opening burst, and the
-* run stops 0.6 us after the last one, so that it holds that burst's
-* trough; meas/bursts.py measures the last two whole cycles. Three rises
-* do at 1.55 and 1.65 V. At 1.45 V the first cycle after the opening still
-* lies up to 7 mV off the later ones, so the run counts a fourth. A
-* mismatch sample whose upper threshold lies below the start turns off at
-* once, so its first burst has no history and it counts one more. ngspice's
-* resume after a stop upsets clkgen's flops, so the run stops once.
-.param settle = {vdd < 1.5 ? 1 : 0}
+* Toggle flops count the rises of pump_on, and the run stops 0.6 us after
+* the third burst start of the loop, so that it holds that burst's trough;
+* meas/bursts.py measures the two whole cycles between the last three. A
+* burst still on at 400 ns is an opening one, and the run counts one rise
+* more. ngspice's resume after a stop upsets clkgen's flops, so the run
+* stops once.
 vone   none   0 1
-vprobe nprobe 0 pwl(0 0 299n 0 300n 1)
+vprobe nprobe 0 pwl(0 0 399n 0 400n 1)
 aone   [none]           [one]   counter_in
 aprobe [nprobe]         [probe] counter_in
 apump  [xcore.pump_on]  [pump]  counter_pump
@@ -36,7 +43,7 @@ abit0  one pump   null null bit0 bit0_b counter_bit
 abit1  one bit0_b null null bit1 bit1_b counter_bit
 abit2  one bit1_b null null bit2 bit2_b counter_bit
 alevel [bit0 bit1 bit2 opened] [nbit0 nbit1 nbit2 nopened] counter_out
-breach nreach 0 v = v(nbit0) + 2*v(nbit1) + 4*v(nbit2) > 3.5 - v(nopened) + {settle} ? 1 : 0
+breach nreach 0 v = v(nbit0) + 2*v(nbit1) + 4*v(nbit2) > 2.5 + v(nopened) ? 1 : 0
 areach [nreach] [reach] counter_in
 adone  reach done counter_delay
 aout   [done] [ndone] counter_out

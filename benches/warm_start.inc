@@ -9,15 +9,21 @@
 * because they keep their names in the extracted netlist.
 .include $ROOT/benches/clkgen_start.inc
 
-.param vout0 = {3.785 + 0.1*code}
-.param vstep = {(vout0 - vdd)/3}
+.param vout0    = {3.785 + 0.1*code}
+.param pump_on0 = {vdd}
+.param vstep    = {(vout0 - vdd)/3}
 
-* Out starts 15 mV below the setting and the comparator starts on, so the
-* run opens with a burst about as long as a steady one. That burst leaves
-* the divider and the comparator with the history of a steady cycle, which
-* a start from a pause would lack: the speed-up capacitor's charge from the
-* last burst moves the next threshold crossing by a few millivolts.
-.ic v(out)={vout0} v(xcore.pump_on)={vdd}
+* By default out starts 15 mV below the setting with the comparator on,
+* so the run opens with a burst about as long as a steady one. A deck may
+* set vout0 and pump_on0 after this file to start in the pause instead.
+.ic v(out)={vout0} v(xcore.pump_on)={pump_on0}
+
+* The divider's upper string nodes and the speed-up capacitor's common
+* plate get their share of vout0 as the operating point's first guess,
+* because a Newton swing far off them overflows res_xhigh_po's power law
+* and ngspice reports an error (regulate, tt_1v55_27c, code 2).
+.nodeset v(xcore.xdiv.st1)={0.7763*vout0} v(xcore.xdiv.st2)={0.5526*vout0}
+.nodeset v(xcore.xdiv.st3)={0.3289*vout0} v(xcore.xdiv.sm)={0.5526*vout0}
 
 * modules 0 and 1, half a stacked
 .ic v(xcore.xpm0.b1_a)={vdd}   v(xcore.xpm0.t1_a)={vdd+vstep}  v(xcore.xpm0.b2_a)={vdd+vstep}

@@ -85,8 +85,8 @@ it.
        one shows the strong one, and devices are overstressed.
      - The production test passes a weak module
      - A bleed of about 10 uA (bleed pin) discharges out in mode 6. The
-       speed-up capacitor is two MIM units in series on the string
-       midpoint.
+       speed-up capacitor is two MIM units in series, their common plate
+       held at the string midpoint by an off PMOS, so each sees about out/2.
      - divider_block (string and bleed). The ctrl bench and the testmode
        bench are not built.
    * - 8

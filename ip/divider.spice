@@ -69,11 +69,14 @@ xm13 mhi sel2  tap vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 * speed-up capacitor, out to tap
 *----------------------------------------------------------------------
 * Two units in series, because out reaches 4 vdd in test mode and one
-* MIM must never see more than 5 V. Their common plate sits on the string
-* midpoint st2, which holds it at about out/2 in DC instead of leaving it
-* floating.
-xcs1 out st2 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcs2 st2 tap sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* MIM must never see more than 5 V. Their common plate sm carries no
+* string current: an off PMOS (gate and well on st2) only holds it at
+* st2 in DC, and equal units keep it near st2 at every out anyway. So the
+* only time constant is the tap's, about 0.8 us, and a burst's step is
+* forgotten within one pause.
+xcs1 out sm  sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcs2 sm  tap sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xsm  sm  st2 st2 st2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ leakage only, teraohms
 * wire load
 ctap tap vss 10f
 

@@ -28,7 +28,8 @@ written once in ip/flop.spice.
 The figures below come from the clean-clone run of `.ci/run` described
 under CPU time, each from the bench and corners named. "Extracted" means
 that the four pump modules were simulated from the extracted layout
-(capacitance only) and the other blocks from their schematics. Rows are the
+(capacitance only, the fingers of each transistor merged into one device
+by layout/merge_fingers.py) and the other blocks from their schematics. Rows are the
 specification's and sit at the 4.5 V code unless a code is given.
 
 | Row | Limit | Result | Netlist | Run |
@@ -60,13 +61,13 @@ Every core run starts regulated: the supply holds its value from the
 operating point, clkgen's flops are set to a pause, and the buckets sit at
 the levels that the last transfer leaves. Out starts 15 mV below its
 setting with the comparator on, so the run opens with one burst about as
-long as a steady one, which gives the divider's speed-up capacitor the
-history of a steady cycle. A mismatch sample whose upper threshold lies
-below that start turns off at once, so its next burst has no such history,
-and the run counts one burst more. At 1.45 V the loop settles more slowly
-from the start, so those runs count one more as well. The regulate run
-stops 0.6 us after its last counted burst start. meas/bursts.py takes the
-figures over the last two whole cycles of the run, and fails the run
+long as a steady one. The divider forgets a burst within one pause (the
+speed-up capacitor's common plate carries no string current), so the first
+burst after the opening is already a steady one, also in a mismatch sample
+whose upper threshold lies below the start and turns off at once. The
+regulate run stops 0.6 us after its third burst start at every corner and
+sample, and meas/bursts.py takes the figures over the two whole cycles
+between the three. It fails the run
 when the first trough lies further than one packet (the output step of
 one transfer instant, measured in the run) from the later troughs, or when
 fewer than two whole cycles are there. It also prints edge_ns, the slowest
