@@ -22,10 +22,11 @@ tt_1v55_27c and 0.016% at ff_1v65_105c.
 Two MIM units in series left their common plate without a DC path, and the
 operating point failed with a singular matrix (divider_block, every
 corner). The common plate now sits on the string's midpoint, which holds
-it at about out/2, so each unit sees at most half of the output.
+it at about out/2, so each unit sees at most half of the output. Note 38
+replaces that tie with an off PMOS to the same node.
 
 3. Bias start-up device outside its model's range
---------------------------------------------------
+-------------------------------------------------
 
 The start-up pull-up was first a pfet_01v8 of 0.42 um by 20 um, which
 fails the kit's Pclm model check at ss (the sign-off runs hide it, because
@@ -161,7 +162,7 @@ meas/bursts.py, which merges runs of pump_on closer than 1 us into one
 burst before it picks whole cycles.
 
 19. Ripple at ss, cold (cause corrected in note 21)
---------------------------------------------------
+---------------------------------------------------
 
 At ss_1v45_m40c the ripple at 20 uA into 2 nF read 99.6 mV against 80 mV
 (regulate, first sign-off run), while every other corner gave 40 to 50 mV.
@@ -395,8 +396,9 @@ was behind notes 26 and 35. The common plate sm now carries no string
 current: an off g5v0d10v5 PMOS with gate and well on st2 holds it there in
 DC only, and two equal units keep it near st2 at every out, so each MIM
 still sees about out/2. The only time constant left is the tap's, about
-0.8 us, which a pause of 3 us forgets. The troughs spread 1.1 mV at
-tt_1v55_27c without bypass and 3.6 mV at ss_1v45_105c with it, the
+0.8 us, which a pause of 3 us forgets. The troughs then spread 1.1 mV
+at tt_1v55_27c (without bypass, and with the smooth clock of note 39) and
+3.6 mV at ss_1v45_105c (with bypass, note 37), the
 bursts became shorter, and the ripple fell from 35.8 to 30.8 mV at
 tt_1v55_27c. Runs at 1.45 V no longer count a fourth burst, and the
 regulate run now starts in a pause (note 41).
@@ -423,14 +425,15 @@ merges them, with every extracted capacitor kept. A 5 us regulate run at
 tt_1v55_27c took 14% less CPU.
 
 41. Start in a pause, and a false error in the operating point
----------------------------------------------------------------
+--------------------------------------------------------------
 
 Without the divider's memory the opening burst only cost time, so the
 regulate run now starts in a pause with the comparator off. From 5 mV
 below the setting the comparator turned on at once at tt_1v55_27c,
 because the static lower threshold, without the tap's lag behind a
-falling out, lies only about 6 mV below the setting there; the run starts
-5 mV above it, and the first burst comes 1.5 to 2.4 us later at the five
+falling out, lies only about 6 mV below the setting there (the trough,
+the comparator's delay and the lag of about 0.57 mV at the tap); the run
+starts 5 mV above it, and the first burst comes 1.5 to 2.4 us later at the five
 corners. A sample whose lower threshold lies above the start (sample 4 at
 every corner) turns on at once, and its opening burst is not counted. In
 the first sign-off run of this start, tt_1v55_27c code 2 was void: the

@@ -34,7 +34,7 @@ it.
      - vref is 0.4 V. The pair is pfet_01v8_lvt with its well on the tail.
      - comparator_block prints tail_vsd_mv, 409 mV at ss_1v45_m40c.
        regulate runs at every corner and sample (ripple_2n, vout_20u),
-       39.6 mV at ss_1v45_m40c in the sign-off run (extracted module).
+       24.6 mV at ss_1v45_m40c in the sign-off run (extracted module).
    * - 2
      - Charge-switch drive. An NMOS from vdd to t1..t3 driven one vdd above
        its source has about 1.3 V of threshold against 1.45 V of drive at
@@ -43,7 +43,7 @@ it.
      - One lsdrv per half drives the three charge switches from the other
        half's t2, so the gate swings two vdd above the source.
      - pump_block prints charge_vgs_4v4_v, 1.33 V at ss_1v45_m40c
-       (extracted). forced gives 76.3 and 80.3 uA at the two slow corners
+       (extracted). forced gives 80.5 and 75.7 uA at ss_1v45_m40c and ss_1v45_105c
        (load_4v4, extracted), and module gives 19.4 and 20.2 uA for one module
        (module_load_4v4). The model bench (req_ratio) is not built.
    * - 3
@@ -61,7 +61,8 @@ it.
      - Comparator delay and hysteresis specified at the tap, one sampling
        stage in clkgen (about 62 ns), and a speed-up capacitor from out to
        the tap.
-     - regulate at every corner and sample, 35.8 to 43.9 mV at the five corners and 25.8 to 47.1 mV over 19 of the 20 samples in the sign-off
+     - regulate at every corner and sample, 24.6 to 37.1 mV at the five
+       corners and 23.5 to 37.1 mV over the 20 samples in the sign-off
        run (ripple_2n, extracted). comparator_block prints both ramp delays.
    * - 5
      - Divider current at ff, 105 C. ngspice drops the temperature
@@ -103,10 +104,12 @@ it.
      - Threatens the CI time
      - Every core run starts regulated and stops on its third burst start,
        clkgen's counter stops in the pauses, the idle run holds one burst
-       and part of the pause, saved nodes only, and KLU with device
-       bypass.
+       and part of the pause, the extracted module's fingers merged into
+       one device each, saved nodes only, and KLU. Device bypass is off,
+       because it made the tap wrong (design note 37).
      - The CPU time of every bench at tt and the sum of the sign-off run
-       are in the README, 173.7 CPU-minutes in the last clean-clone run, over the 120 planned (pending list).
+       are in the README, 105.5 CPU-minutes in the last clean-clone run,
+       within the 120 planned.
 
 2. Second Review
 ----------------
@@ -144,8 +147,8 @@ the run that covers it.
      - The restart bench holds out at 4.4 V into 2 nF with every bucket
        plate and driver output at 0 V in its operating point, with the
        supply on. Row restart_4v4 needs out back within 3% of 4.5 V after
-       10 us at every corner. Out dips to 4.366 V and recovers to
-       4.483 to 4.510 V (extracted).
+       5 us at every corner. Out dips to 4.366 V and recovers to
+       4.478 to 4.509 V (extracted, sign-off run).
      - restart at every corner (restart_4v4), and the restart module of
        pump_block for gate oxide (section 6).
    * - 3
@@ -178,16 +181,16 @@ and the run that covers it.
        first and last cycles agree within a quarter fails a steady circuit
        with unequal packets.
      - bursts.py fails good runs
-     - Each run opens with a burst and stops 0.6 us after its third
-       counted burst start (a fourth at 1.45 V, and one more where the
-       opening burst turns off at once), counted by XSPICE toggle flops in
-       the deck. meas/bursts.py takes the last two whole cycles and fails
-       them when the first trough lies further than one packet (the output
-       step of one transfer instant, measured in the run) from the later
-       troughs.
-     - regulate at every corner and sample (sign-off run), which refuses
-       sample 3 at ss_1v45_105c, whose troughs still move by 2.3 packets
-       (pending list). Tests of bursts.py with a start (fails), unequal
+     - Each run starts in a pause and stops 0.6 us after the loop's third
+       burst start (one more where the comparator turns on at the start),
+       counted by XSPICE toggle flops in the deck. meas/bursts.py takes
+       the last two whole cycles and fails them when the first trough lies
+       further than one packet (the output step of one transfer instant,
+       measured in the run) from the later troughs. The speed-up network
+       lost its memory (design note 38), so a run reaches steady cycles
+       with its first burst.
+     - regulate at every corner and sample (sign-off run), all 20 samples
+       accepted. Tests of bursts.py with a start (fails), unequal
        steady packets (passes), an opening burst and a run that counted
        one burst more.
    * - 11
@@ -195,7 +198,8 @@ and the run that covers it.
      - CI over its limit on 2 cores
      - The runs above, and the faults aimed at bias (five runs of a
        second each) and at LVS.
-     - The README's CPU table: 173.7 CPU-minutes in the last clean-clone run, over the 120 planned (pending list) for the whole sign-off run.
+     - The README's CPU table: 105.5 CPU-minutes in the last clean-clone
+       run for the whole sign-off run, within the 120 planned.
    * - 12
      - The testmode read is slow, about 40 us after out settles.
      - testmode_monitor hits the run's time-out
@@ -210,8 +214,8 @@ and the run that covers it.
        of vdd that misses the other level within 10 ns and every rise
        within 1 us of a fall. Rows pump_on_edge and pump_on_glitches hold
        them at 10 ns and 0.
-     - regulate at every corner and at 19 of the 20 samples: 0.35 to
-       1.53 ns and no glitch in the sign-off run. A bursts.py test with the 0.7 V plateau for 170 ns at
+     - regulate at every corner and sample: 0.30 to 1.24 ns and no
+       glitch in the sign-off run. A bursts.py test with the 0.7 V plateau for 170 ns at
        1.65 V counts it.
    * - 14
      - On the extracted module a warm start silently does not apply,
@@ -222,7 +226,7 @@ and the run that covers it.
        meas/warmstart.py reads seven preset nodes back at t = 0 and fails
        the run when one is more than 20 mV off.
      - Every core bench on the extracted module (regulate, idle, forced,
-       restart, start_off_mv at most 0.104 mV), and the module bench.
+       restart, start_off_mv at most 0.556 mV), and the module bench.
 
 4. Findings of the First Sign-off Run
 -------------------------------------
@@ -245,10 +249,12 @@ run. The table gives each with its fix and the run that covers it.
        the window opened on the burst that recovered from it.
      - A ripple row missed for a bench reason, and a fifth to a third of
        every regulate run was spent in the start
-     - Every core run starts regulated with the supply at its value, opens
-       with one burst and measures its last two cycles (design notes 21,
-       25, 26 and 35).
-     - regulate at every corner and sample, 35.8 to 43.9 mV at the five corners and 25.8 to 47.1 mV over 19 of the 20 samples (sign-off run).
+     - Every core run starts regulated with the supply at its value. The
+       regulate run starts in a pause and measures the two cycles after
+       the loop's first burst, which the speed-up network without memory
+       makes steady (design notes 21, 25, 38 and 41).
+     - regulate at every corner and sample, 24.6 to 37.1 mV at the five
+       corners and 23.5 to 37.1 mV over the 20 samples (sign-off run).
    * - R2
      - pump_on was no clean logic edge: a plateau near 0.7 V for 170 ns and
        a step at 0.75 V on the falling edge at ff_1v65_105c, and chatter

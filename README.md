@@ -34,22 +34,22 @@ specification's and sit at the 4.5 V code unless a code is given.
 
 | Row | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
-| codes_tt, each code against its setting | at most 3% | 0.010 to 0.131% | extracted pump module | regulate, tt_1v55_27c, codes 0 to 7 |
-| vout_20u, output at 20 uA | 4.365 to 4.635 V | 4.4907 to 4.5022 V | extracted pump module | regulate, five corners |
-| vout_20u_mismatch | 4.365 to 4.635 V | 4.4752 to 4.5015 V, 19 of 20 samples (pending list) | extracted pump module | regulate, four fixed-seed samples at each corner |
-| load_4v4, load at 4.4 V, forced on | at least 40 uA | 76.3 to 80.3 uA | extracted pump module | forced, ss_1v45_m40c and ss_1v45_105c |
+| codes_tt, each code against its setting | at most 3% | 0.017 to 0.122% | extracted pump module | regulate, tt_1v55_27c, codes 0 to 7 |
+| vout_20u, output at 20 uA | 4.365 to 4.635 V | 4.4907 to 4.5020 V | extracted pump module | regulate, five corners |
+| vout_20u_mismatch | 4.365 to 4.635 V | 4.4748 to 4.5237 V, 20 of 20 samples | extracted pump module | regulate, four fixed-seed samples at each corner |
+| load_4v4, load at 4.4 V, forced on | at least 40 uA | 75.7 to 80.5 uA | extracted pump module | forced, ss_1v45_m40c and ss_1v45_105c |
 | module_load_4v4, one module at 4.4 V | at least 10 uA | 19.4 to 20.2 uA | extracted module | module, ss_1v45_m40c and ss_1v45_105c |
-| efficiency_20u | at least 20% | 50.4 to 56.7% | extracted pump module | regulate, five corners |
-| ripple_2n, 20 uA into 2 nF | at most 80 mV | 35.8 to 43.9 mV, samples 25.8 to 47.1 mV | extracted pump module | regulate, five corners and 19 samples |
+| efficiency_20u | at least 20% | 51.0 to 56.7% | extracted pump module | regulate, five corners |
+| ripple_2n, 20 uA into 2 nF | at most 80 mV | 24.6 to 37.1 mV, samples 23.5 to 37.1 mV | extracted pump module | regulate, five corners and 20 samples |
 | divider_current, tc put back | at most 0.5 uA | 0.236 to 0.455 uA | extracted pump module | regulate, five corners |
-| startup_200p, 0 V to 4.05 V | at most 15 us | 5.50 to 7.83 us | extracted pump module | startup, five corners |
-| idle_current, no load | at most 10 uA | 4.34 uA | extracted pump module | idle, tt_1v55_27c |
+| startup_200p, 0 V to 4.05 V | at most 15 us | 4.92 to 7.84 us | extracted pump module | startup, five corners |
+| idle_current, no load | at most 10 uA | 4.35 uA | extracted pump module | idle, tt_1v55_27c |
 | bias_startup | at most 5 us | 1.22 to 1.64 us | schematic | bias, five corners |
-| restart_4v4 (project row), out 5 us after a restart | 4.365 to 4.635 V | 4.483 to 4.510 V | extracted pump module | restart, five corners |
-| pump_on_edge (project row) | at most 10 ns | 0.53 to 1.19 ns, samples 0.35 to 1.53 ns | extracted pump module | regulate, five corners and 19 samples |
-| pump_on_glitches (project row) | 0 | 0, samples 0 | extracted pump module | regulate, five corners and 19 samples |
-| load_4v4_stretch | at least 60 uA | 76.3 to 80.3 uA | extracted pump module | forced, slow corners |
-| ripple_2n_stretch | at most 30 mV | 35.8 to 43.9 mV (not met) | extracted pump module | regulate, five corners |
+| restart_4v4 (project row), out 5 us after a restart | 4.365 to 4.635 V | 4.478 to 4.509 V | extracted pump module | restart, five corners |
+| pump_on_edge (project row) | at most 10 ns | 0.49 to 1.19 ns, samples 0.30 to 1.24 ns | extracted pump module | regulate, five corners and 20 samples |
+| pump_on_glitches (project row) | 0 | 0, samples 0 | extracted pump module | regulate, five corners and 20 samples |
+| load_4v4_stretch | at least 60 uA | 75.7 to 80.5 uA | extracted pump module | forced, slow corners |
+| ripple_2n_stretch | at most 30 mV | 24.6 to 37.1 mV (not met at tt_1v55_27c, 30.2 mV, and ff_1v65_105c) | extracted pump module | regulate, five corners |
 
 The model, test-mode, logic and flow rows have no bench yet and are open.
 
@@ -59,15 +59,17 @@ because ngspice drops them from that resistor's model.
 
 Every core run starts regulated: the supply holds its value from the
 operating point, clkgen's flops are set to a pause, and the buckets sit at
-the levels that the last transfer leaves. Out starts 15 mV below its
-setting with the comparator on, so the run opens with one burst about as
-long as a steady one. The divider forgets a burst within one pause (the
-speed-up capacitor's common plate carries no string current), so the first
-burst after the opening is already a steady one, also in a mismatch sample
-whose upper threshold lies below the start and turns off at once. The
-regulate run stops 0.6 us after its third burst start at every corner and
-sample, and meas/bursts.py takes the figures over the two whole cycles
-between the three. It fails the run
+the levels that the last transfer leaves. The regulate run starts in the
+pause with out 5 mV above its setting and the comparator off, so its first
+burst is the loop's own. The divider forgets a burst within one pause (the
+speed-up capacitor's common plate carries no string current), so that
+burst is already a steady one. A mismatch sample whose lower threshold
+lies above the start turns on at once, and that opening burst is not
+counted. The run stops 0.6 us after the loop's third burst start at every
+corner and sample, and meas/bursts.py takes the figures over the two whole
+cycles between the last three. The idle run opens with a burst from 15 mV
+below the setting instead, and the forced run starts at 4.4 V with the loop
+forced on. meas/bursts.py fails a run
 when the first trough lies further than one packet (the output step of
 one transfer instant, measured in the run) from the later troughs, or when
 fewer than two whole cycles are there. It also prints edge_ns, the slowest
@@ -109,23 +111,22 @@ from the same clean-clone run on 8 cores.
 
 | Bench | Simulated time | One run | Runs and time in all |
 |---|---|---|---|
-| regulate | an opening burst, then to 0.6 us after the third counted burst start (the fourth at 1.45 V), 11 to 22 us | 217 s | 33 runs, 153.7 min |
-| startup | to t90, 5.5 to 7.8 us | 89 s | 5 runs, 8.9 min |
-| restart | 5 us | 72 s | 5 runs, 5.8 min |
-| forced | 5 us | 101 s at ss_1v45_m40c | 2 runs, 3.6 min |
-| idle | 9 us | 70 s | 1 run, 1.2 min |
+| regulate | from a pause to 0.6 us after the loop's third burst start (one burst more where the run opens with one), 8.1 to 12.8 us | 136 s | 33 runs, 90.1 min |
+| startup | to t90, 4.9 to 7.8 us | 59 s | 5 runs, 6.1 min |
+| restart | 5 us | 68 s | 5 runs, 4.8 min |
+| forced | 5 us | 76 s at ss_1v45_m40c | 2 runs, 2.8 min |
+| idle | 9 us | 56 s | 1 run, 0.9 min |
 | bias | 20 us | under 1 s | 5 runs, and 5 more for the planted fault |
-| module | 8 us, one module | 8 s at ss_1v45_m40c | 2 runs, 0.2 min |
+| module | 8 us, one module | 6 s at ss_1v45_m40c | 2 runs, 0.2 min |
 
 Each time is the elapsed time of the run in that sign-off, where every
 ngspice run has one thread and at most eight run at once, so it stands
-for the run's CPU time. The whole `.ci/run` took 173.7 CPU-minutes (User
-time of `/usr/bin/time -v`) and 23.0 minutes on 8 cores. An earlier
-clean-clone run of the same benches took 154 CPU-minutes, so the figure
-moves by about a tenth with the machine's load. Both are over the 120
-CPU-minutes planned and within the 180 that a 2-core CI machine allows,
-and the overrun is on the pending list. Regulate takes nine tenths of it,
-and its ten runs at 1.45 V, which count a fourth burst, take 63.5 minutes.
+for the run's CPU time. The whole `.ci/run` took 105.5 CPU-minutes (User
+time of `/usr/bin/time -v`) and 14.3 minutes on 8 cores, within the 120
+planned. Two earlier clean-clone runs of one earlier set of benches took
+154 and 173.7 CPU-minutes, so the figure moves by about a tenth with the
+machine's load. Regulate takes five sixths of it. No run took more than
+4 minutes (regulate, 236 s).
 
 ## 3 Running it
 
