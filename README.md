@@ -142,6 +142,7 @@ under `$PDK_ROOT` are required too.
 | `make test` | Measurement tests, the layout, every configuration through `signoff run`, then the open items |
 | `make bench BENCH=startup CORNER=ss_1v45_m40c` | One bench at one corner |
 | `make layout` | The pump module's GDS under build/layout/ |
+| `make extract` | The pump module's extraction with each transistor's fingers merged, as the core benches simulate it |
 | `make layout-png` | The layout picture in doc/ |
 
 On a fresh machine, `bash .ci/run` installs what is missing (make,
