@@ -42,17 +42,17 @@ aopen  pump probe null null opened opened_b counter_flop
 abit0  one pump   null null bit0 bit0_b counter_bit
 abit1  one bit0_b null null bit1 bit1_b counter_bit
 abit2  one bit1_b null null bit2 bit2_b counter_bit
-alevel [bit0 bit1 bit2 opened] [nbit0 nbit1 nbit2 nopened] counter_out
-breach nreach 0 v = v(nbit0) + 2*v(nbit1) + 4*v(nbit2) > 2.5 + v(nopened) ? 1 : 0
-areach [nreach] [reach] counter_in
-adone  reach done counter_delay
+athree [bit0 bit1 opened_b] three counter_and
+afour  [bit2 opened]          four  counter_and
+adone  [three four]           done  counter_or
 aout   [done] [ndone] counter_out
-.model counter_in    adc_bridge(in_low = 0.3 in_high = 0.7)
-.model counter_pump  adc_bridge(in_low = {0.1*vdd} in_high = {0.9*vdd})
-.model counter_flop  d_dff(ic = 0)
-.model counter_bit   d_tff(ic = 0)
-.model counter_delay d_buffer(rise_delay = 600n)
-.model counter_out   dac_bridge(out_low = 0 out_high = 1)
+.model counter_in   adc_bridge(in_low = 0.3 in_high = 0.7)
+.model counter_pump adc_bridge(in_low = {0.1*vdd} in_high = {0.9*vdd})
+.model counter_flop d_dff(ic = 0)
+.model counter_bit  d_tff(ic = 0)
+.model counter_and  d_and
+.model counter_or   d_or(rise_delay = 600n)
+.model counter_out  dac_bridge(out_low = 0 out_high = 1)
 
 * tstop only bounds a run that never reaches its third burst
 .tran 5n 40u

@@ -47,16 +47,14 @@ def parse_params(tokens, line_no):
 
 def merge(lines):
     """Return the merged lines and the device counts before and after."""
-    merged, groups, order = [], {}, []
+    merged, groups = [], {}
     inside, seen_subckt, before = False, False, 0
 
     def flush():
-        for key in order:
-            head, params, _ = groups[key]
-            values = " ".join(f"{name}={params[name]:.6g}" for name in ("ad", "pd", "as", "ps", "w", "l"))
+        for head, sums, _ in groups.values():
+            values = " ".join(f"{name}={value:.6g}" for name, value in sums.items())
             merged.append(f"{head} {values}")
         groups.clear()
-        order.clear()
 
     for line_no, line in enumerate(lines, 1):
         tokens = line.split()
@@ -72,7 +70,9 @@ def merge(lines):
             before += 1
             name, drain, gate, source, bulk, model = tokens[:6]
             params = parse_params(tokens[6:], line_no)
-            key = (model, params["l"], gate, bulk, frozenset((drain, source)))
+            # every parameter that is not summed (l, and any other) must agree
+            fixed = tuple(sorted((k, v) for k, v in params.items() if k not in SUMMED))
+            key = (model, gate, bulk, frozenset((drain, source)), fixed)
             if key in groups:
                 head, sums, head_drain = groups[key]
                 if drain != head_drain:
@@ -83,7 +83,6 @@ def merge(lines):
                     sums[field] += params[field]
             else:
                 groups[key] = (" ".join(tokens[:6]), params, drain)
-                order.append(key)
             continue
         merged.append(line)
     if not seen_subckt:
