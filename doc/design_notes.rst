@@ -371,18 +371,19 @@ and sample 4), which doubles the CPU of every regulate run, so the
 With the speed-up network's memory gone (note 38), the troughs at
 tt_1v55_27c still moved by up to 3.3 mV from cycle to cycle, and the tap
 minus its share of out jumped by up to 0.05 mV at clock edges in a pause,
-where nothing moves it (regulate, tt_1v55_27c, 3 us runs). Device bypass
-reuses a device's currents while its voltages change less than the Newton
-tolerance, and at a 1 MOhm node a current stale by the absolute tolerance
-of 1e-10 A is 0.1 mV. Over a pause the tap's error read 0.21 mV rms with
-bypass, 0.07 mV with bypass and abstol = 1e-11, and 0.004 mV without
-bypass. In mismatch sample 1 at ss_1v45_105c, which the window check had
-refused in a sign-off run with bypass, five cycles with bypass gave
-troughs over 14 mV and bursts of 1.0 to 1.75 us, and without it troughs
-within 1.0 mV, bursts of 1.0 to 1.1 us and a period of 3.46 us (regulate,
-24 us runs). Bypass is off in every run now, so the bias bench no longer
-turns it off itself. It costs a quarter to three fifths more CPU, which
-the shorter start of the regulate run pays back (note 41).
+where nothing moves it (regulate, tt_1v55_27c, 3 us runs, extracted
+module). Device bypass reuses a device's currents while its voltages
+change less than the Newton tolerance, and at a 1 MOhm node a current
+stale by the absolute tolerance of 1e-10 A is 0.1 mV. Over a pause the
+tap's error read 0.21 mV rms with bypass, 0.07 mV with bypass and abstol =
+1e-11, and 0.004 mV without bypass. In mismatch sample 1 at ss_1v45_105c,
+which the window check had refused in a sign-off run with bypass, five
+cycles with bypass gave troughs over 14 mV and bursts of 1.0 to 1.75 us,
+and without it troughs within 1.0 mV, bursts of 1.0 to 1.1 us and a period
+of 3.46 us (regulate, 24 us runs, extracted module). Bypass is off in
+every run now, so the bias bench no longer turns it off itself. It costs a
+quarter to three fifths more CPU, which the shorter start of the regulate
+run pays back (note 41).
 
 38. Speed-up network without memory
 -----------------------------------
@@ -391,28 +392,29 @@ The common plate of the two speed-up units sat on the string midpoint st2,
 3.4 MOhm from the supply and ground, so each burst's step decayed over
 microseconds and set where the next trough came: over seven cycles the
 troughs spread by 10.8 mV at tt_1v55_27c and 8.2 mV at ss_1v45_105c
-(regulate, 30 us runs, extracted module). That memory, not the start,
-was behind notes 26 and 35. The common plate sm now carries no string
-current: an off g5v0d10v5 PMOS with gate and well on st2 holds it there in
-DC only, and two equal units keep it near st2 at every out, so each MIM
-still sees about out/2. The only time constant left is the tap's, about
-0.8 us, which a pause of 3 us forgets. The troughs then spread 1.1 mV
-at tt_1v55_27c (without bypass, and with the smooth clock of note 39) and
-3.6 mV at ss_1v45_105c (with bypass, note 37), the
-bursts became shorter, and the ripple fell from 35.8 to 30.8 mV at
-tt_1v55_27c. Runs at 1.45 V no longer count a fourth burst, and the
-regulate run now starts in a pause (note 41).
+(regulate, 30 us runs, extracted module). That memory, not the start, was
+behind notes 26 and 35. The common plate sm now carries no string current:
+an off g5v0d10v5 PMOS with gate and well on st2 holds it there in DC only,
+and two equal units keep it near st2 at every out, so each MIM still sees
+about out/2. The only time constant left is the tap's, about 0.8 us, which
+a pause of 3 us forgets. The troughs then spread 1.1 mV at tt_1v55_27c
+(without bypass, and with the smooth clock of note 39) and 3.6 mV at
+ss_1v45_105c (with bypass, note 37), the bursts became shorter, and the
+ripple fell from 35.8 to 30.8 mV at tt_1v55_27c. Runs at 1.45 V no longer
+count a fourth burst, and the regulate run now starts in a pause (note
+41).
 
 39. A smooth clock that lost the module order
 ---------------------------------------------
 
 A square wave with tanh corners in place of the pulse source took a fifth
-fewer timepoints in a pause at tt_1v55_27c, because a pulse's corners are
-breakpoints where ngspice cuts its step to a tenth of the edge. At
-ss_1v45_105c the module clocks then toggled out of order (ck0 at 0.469 us
-and 3.03 us, between gated edges) and the burst from 3.5 us pumped nothing
-for 5 us, because without breakpoints ngspice stepped across whole clock
-edges inside clkgen's flops. The bench keeps the pulse source.
+fewer timepoints in a pause (regulate, tt_1v55_27c, 5 us runs, extracted
+module), because a pulse's corners are breakpoints where ngspice cuts its
+step to a tenth of the edge. At ss_1v45_105c the module clocks then
+toggled out of order (ck0 at 0.469 us and 3.03 us, between gated edges)
+and the burst from 3.5 us pumped nothing for 5 us (regulate, 8 us runs,
+extracted module), because without breakpoints ngspice stepped across
+whole clock edges inside clkgen's flops. The bench keeps the pulse source.
 
 40. Finger devices in the extraction
 ------------------------------------
@@ -422,22 +424,24 @@ the schematic. The core benches now simulate the extraction with the
 fingers of each transistor merged into one device with the summed width
 and junctions (layout/merge_fingers.py, make extract), as the LVS check
 merges them, with every extracted capacitor kept. A 5 us regulate run at
-tt_1v55_27c took 14% less CPU.
+tt_1v55_27c took 14% less CPU than on the unmerged extraction (101 against
+118 CPU-s, side by side).
 
 41. Start in a pause, and a false error in the operating point
 --------------------------------------------------------------
 
 Without the divider's memory the opening burst only cost time, so the
 regulate run now starts in a pause with the comparator off. From 5 mV
-below the setting the comparator turned on at once at tt_1v55_27c,
-because the static lower threshold, without the tap's lag behind a
-falling out, lies only about 6 mV below the setting there (the trough,
-the comparator's delay and the lag of about 0.57 mV at the tap); the run
-starts 5 mV above it, and the first burst comes 1.5 to 2.4 us later at the five
-corners. A sample whose lower threshold lies above the start (sample 4 at
-every corner) turns on at once, and its opening burst is not counted. In
-the first sign-off run of this start, tt_1v55_27c code 2 was void: the
-operating point's Newton steps sent the divider's string far off, the
-power law of res_xhigh_po overflowed, and ngspice printed an error before
-gmin stepping found the solution. The warm start now gives the upper
-string nodes and the speed-up plate their share of out as a first guess.
+below the setting the comparator turned on at once at tt_1v55_27c, because
+the static lower threshold, without the tap's lag behind a falling out,
+lies only about 6 mV below the setting there (the trough, the comparator's
+delay and the lag of about 0.57 mV at the tap); the run starts 5 mV above
+it, and the first burst comes 1.5 to 2.4 us later at the five corners
+(regulate, first sign-off run of this start, extracted module). A sample
+whose lower threshold lies above the start (sample 4 at every corner)
+turns on at once, and its opening burst is not counted. In the first
+sign-off run of this start, tt_1v55_27c code 2 was void: the operating
+point's Newton steps sent the divider's string far off, the power law of
+res_xhigh_po overflowed, and ngspice printed an error before gmin stepping
+found the solution. The warm start now gives the upper string nodes and
+the speed-up plate their share of out as a first guess.

@@ -325,7 +325,7 @@ gives the figures.
 
 divider_block was run again at the four crossings after the speed-up
 capacitor's common plate left the string (design note 38) and gave the
-same figures. The bias bench was also run with a 1 ms supply ramp. Its current stays
+same figures (schematic). The bias bench was also run with a 1 ms supply ramp. Its current stays
 within 10% of the final value from 880 us at ss_1v45_m40c and from 697 us
 at ff_1v65_105c, before the ramp ends, so it follows a slow supply
 without a start-up fault. clkgen's shortest phase of 249.85 to 249.94 ns
