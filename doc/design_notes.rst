@@ -402,7 +402,9 @@ a pause of 3 us forgets. The troughs then spread 1.1 mV at tt_1v55_27c
 ss_1v45_105c (with bypass, note 37), the bursts became shorter, and the
 ripple fell from 35.8 to 30.8 mV at tt_1v55_27c. Runs at 1.45 V no longer
 count a fourth burst, and the regulate run now starts in a pause (note
-41).
+41). In start-up the tap's lead over a fast-rising out still turns the
+comparator off for about 0.3 us near 3.5 V at the tt and ff corners, and
+t90 is 4.92 to 7.84 us (startup, five corners, extracted module).
 
 39. A smooth clock that lost the module order
 ---------------------------------------------
