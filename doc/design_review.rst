@@ -108,8 +108,9 @@ it.
        one device each, saved nodes only, and KLU. Device bypass is off,
        because it made the tap wrong (design note 37).
      - The CPU time of every bench at tt and the sum of the sign-off run
-       are in the README, 105.5 CPU-minutes in the last clean-clone run,
-       within the 120 planned.
+       are in the README, 123.9 CPU-minutes in the last clean-clone run
+       and 105.5 in the one before it, around the 120 planned (pending
+       list) and within the 180 that CI allows.
 
 2. Second Review
 ----------------
@@ -198,8 +199,9 @@ and the run that covers it.
      - CI over its limit on 2 cores
      - The runs above, and the faults aimed at bias (five runs of a
        second each) and at LVS.
-     - The README's CPU table: 105.5 CPU-minutes in the last clean-clone
-       run for the whole sign-off run, within the 120 planned.
+     - The README's CPU table: 123.9 CPU-minutes in the last clean-clone
+       run for the whole sign-off run, 3% over the 120 planned (pending
+       list) and within 180.
    * - 12
      - The testmode read is slow, about 40 us after out settles.
      - testmode_monitor hits the run's time-out
@@ -214,8 +216,8 @@ and the run that covers it.
        of vdd that misses the other level within 10 ns and every rise
        within 1 us of a fall. Rows pump_on_edge and pump_on_glitches hold
        them at 10 ns and 0.
-     - regulate at every corner and sample: 0.30 to 1.24 ns and no
-       glitch in the sign-off run. A bursts.py test with the 0.7 V plateau for 170 ns at
+     - regulate at every corner and sample: 0.15 to 1.62 ns and no
+       glitch in the sign-off run (extracted module). A bursts.py test with the 0.7 V plateau for 170 ns at
        1.65 V counts it.
    * - 14
      - On the extracted module a warm start silently does not apply,
