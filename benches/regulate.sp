@@ -57,9 +57,17 @@ aout   [done] [ndone] counter_out
 * tstop only bounds a run that never reaches its third burst
 .tran 5n 40u
 
+* Any XSPICE device makes ngspice cut trtol to 1 for the whole circuit,
+* which doubled this run's timepoints. The counter needs no such accuracy,
+* so the run keeps the default of 7 that the other core benches use
+* (xtrtol below). xmu = 0.4 damps the trapezoidal ringing that a 1 ns
+* pump_on edge crossed in one step leaves behind.
+.options xmu = 0.4
+
 .control
 save v(out) v(xcore.pump_on) v(vdd) i(vsup) @r.xcore.xdiv.xrt1.rend1[i]
 + v(nset) v(ntemp) v(nsheet) v(nload) v(ndone)
+set xtrtol = 7
 stop when v(ndone) > 0.5
 run
 wrdata regulate.wave v(out) v(xcore.pump_on) v(vdd) i(vsup)

@@ -447,3 +447,21 @@ point's Newton steps sent the divider's string far off, the power law of
 res_xhigh_po overflowed, and ngspice printed an error before gmin stepping
 found the solution. The warm start now gives the upper string nodes and
 the speed-up plate their share of out as a first guess.
+
+42. The burst counter tightened every time step
+-----------------------------------------------
+
+A regulate run took 250 to 310 CPU-s at tt_1v55_27c, and its log read
+"Reducing trtol to 1 for xspice 'A' devices": ngspice cuts trtol from 7 to
+1 for the whole circuit once a deck holds an XSPICE device, and the burst
+counter is one. Setting ngspice's xtrtol variable to 7 gave 3975
+timepoints against 7823 and 157 CPU-s (regulate, tt_1v55_27c, extracted
+module). The output moved by 0.2 mV, the ripple by 0.14 mV and the
+efficiency by 0.5 points. With the default trtol, ngspice crosses most
+pump_on edges in one step of up to 5 ns, so edge_ns now reads about 4 ns
+where a 1 ns edge was resolved before, which still decides the 10 ns row,
+and the trapezoidal rule rang by 0.09 V after the edge at 1.55 V
+(regulate, tt_1v55_27c). xmu = 0.4 damps that ringing to 0.05 V, so it
+cannot reach the 10% and 90% levels that the glitch count uses. With
+xtrtol = 3 the rising edges were still crossed in one step, and xtrtol = 2
+and 3 saved only a fifth and a third of the timepoints.
