@@ -465,3 +465,11 @@ and the trapezoidal rule rang by 0.09 V after the edge at 1.55 V
 cannot reach the 10% and 90% levels that the glitch count uses. With
 xtrtol = 3 the rising edges were still crossed in one step, and xtrtol = 2
 and 3 saved only a fifth and a third of the timepoints.
+
+In the first clean-clone sign-off run with the default trtol, the ripple
+at ff_1v65_105c read 42.0 mV against 37.1 mV before, with two steady
+cycles, troughs within 0.8 mV and a packet of 13.1 mV (regulate, extracted
+module). The same deck without xmu had read 37.0 mV there. The burst ends
+on a whole transfer, so a step change in where the comparator's edge falls
+against the module clocks moves the ripple by up to one packet. The
+figure is given as run, and the ripple row holds with 38 mV to spare.

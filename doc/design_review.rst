@@ -44,7 +44,7 @@ it.
        half's t2, so the gate swings two vdd above the source.
      - pump_block prints charge_vgs_4v4_v, 1.33 V at ss_1v45_m40c
        (extracted). forced gives 80.5 and 75.7 uA at ss_1v45_m40c and ss_1v45_105c
-       (load_4v4, extracted), and module gives 19.4 and 20.2 uA for one module
+       (load_4v4, extracted), and module gives 20.2 and 19.5 uA for one module
        (module_load_4v4). The model bench (req_ratio) is not built.
    * - 3
      - Non-overlap at the gates. The 3 ns gap of phasegen alone is eaten by
@@ -61,8 +61,8 @@ it.
      - Comparator delay and hysteresis specified at the tap, one sampling
        stage in clkgen (about 62 ns), and a speed-up capacitor from out to
        the tap.
-     - regulate at every corner and sample, 24.6 to 37.1 mV at the five
-       corners and 23.5 to 37.1 mV over the 20 samples in the sign-off
+     - regulate at every corner and sample, 24.5 to 42.0 mV at the five
+       corners and 23.9 to 41.9 mV over the 20 samples in the sign-off
        run (ripple_2n, extracted). comparator_block prints both ramp delays.
    * - 5
      - Divider current at ff, 105 C. ngspice drops the temperature
@@ -108,9 +108,10 @@ it.
        one device each, saved nodes only, and KLU. Device bypass is off,
        because it made the tap wrong (design note 37).
      - The CPU time of every bench at tt and the sum of the sign-off run
-       are in the README, 123.9 CPU-minutes in the last clean-clone run
-       and 105.5 in the one before it, around the 120 planned (pending
-       list) and within the 180 that CI allows.
+       are in the README, 104.0 CPU-minutes in the last clean-clone run,
+       within the 120 planned and the 180 that CI allows. The regulate
+       deck keeps the default trtol despite its XSPICE counter (design
+       note 42).
 
 2. Second Review
 ----------------
@@ -199,9 +200,9 @@ and the run that covers it.
      - CI over its limit on 2 cores
      - The runs above, and the faults aimed at bias (five runs of a
        second each) and at LVS.
-     - The README's CPU table: 123.9 CPU-minutes in the last clean-clone
-       run for the whole sign-off run, 3% over the 120 planned (pending
-       list) and within 180.
+     - The README's CPU table: 104.0 CPU-minutes in the last clean-clone
+       run for the whole sign-off run, within the 120 planned and the
+       180 of the cap.
    * - 12
      - The testmode read is slow, about 40 us after out settles.
      - testmode_monitor hits the run's time-out
@@ -216,9 +217,10 @@ and the run that covers it.
        of vdd that misses the other level within 10 ns and every rise
        within 1 us of a fall. Rows pump_on_edge and pump_on_glitches hold
        them at 10 ns and 0.
-     - regulate at every corner and sample: 0.15 to 1.62 ns and no
-       glitch in the sign-off run (extracted module). A bursts.py test with the 0.7 V plateau for 170 ns at
-       1.65 V counts it.
+     - regulate at every corner and sample: 1.75 to 4.07 ns, which is
+       the time step that crosses the edge (design note 42), and no
+       glitch in the sign-off run (extracted module). A bursts.py test
+       with the 0.7 V plateau for 170 ns at 1.65 V counts it.
    * - 14
      - On the extracted module a warm start silently does not apply,
        because inner nodes are renamed.
@@ -255,8 +257,8 @@ run. The table gives each with its fix and the run that covers it.
        regulate run starts in a pause and measures the two cycles after
        the loop's first burst, which the speed-up network without memory
        makes steady (design notes 21, 25, 38 and 41).
-     - regulate at every corner and sample, 24.6 to 37.1 mV at the five
-       corners and 23.5 to 37.1 mV over the 20 samples (sign-off run).
+     - regulate at every corner and sample, 24.5 to 42.0 mV at the five
+       corners and 23.9 to 41.9 mV over the 20 samples (sign-off run).
    * - R2
      - pump_on was no clean logic edge: a plateau near 0.7 V for 170 ns and
        a step at 0.75 V on the falling edge at ff_1v65_105c, and chatter

@@ -34,22 +34,22 @@ specification's and sit at the 4.5 V code unless a code is given.
 
 | Row | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
-| codes_tt, each code against its setting | at most 3% | 0.017 to 0.122% | extracted pump module | regulate, tt_1v55_27c, codes 0 to 7 |
-| vout_20u, output at 20 uA | 4.365 to 4.635 V | 4.4907 to 4.5020 V | extracted pump module | regulate, five corners |
-| vout_20u_mismatch | 4.365 to 4.635 V | 4.4748 to 4.5237 V, 20 of 20 samples | extracted pump module | regulate, four fixed-seed samples at each corner |
+| codes_tt, each code against its setting | at most 3% | 0.022 to 0.116% | extracted pump module | regulate, tt_1v55_27c, codes 0 to 7 |
+| vout_20u, output at 20 uA | 4.365 to 4.635 V | 4.4906 to 4.5051 V | extracted pump module | regulate, five corners |
+| vout_20u_mismatch | 4.365 to 4.635 V | 4.4749 to 4.5266 V, 20 of 20 samples | extracted pump module | regulate, four fixed-seed samples at each corner |
 | load_4v4, load at 4.4 V, forced on | at least 40 uA | 75.7 to 80.5 uA | extracted pump module | forced, ss_1v45_m40c and ss_1v45_105c |
-| module_load_4v4, one module at 4.4 V | at least 10 uA | 19.4 to 20.2 uA | extracted module | module, ss_1v45_m40c and ss_1v45_105c |
-| efficiency_20u | at least 20% | 51.1 to 56.7% | extracted pump module | regulate, five corners |
-| ripple_2n, 20 uA into 2 nF | at most 80 mV | 24.6 to 37.1 mV, samples 23.5 to 37.1 mV | extracted pump module | regulate, five corners and 20 samples |
+| module_load_4v4, one module at 4.4 V | at least 10 uA | 19.5 to 20.2 uA | extracted module | module, ss_1v45_m40c and ss_1v45_105c |
+| efficiency_20u | at least 20% | 50.5 to 57.3% | extracted pump module | regulate, five corners |
+| ripple_2n, 20 uA into 2 nF | at most 80 mV | 24.5 to 42.0 mV, samples 23.9 to 41.9 mV | extracted pump module | regulate, five corners and 20 samples |
 | divider_current, tc put back | at most 0.5 uA | 0.236 to 0.455 uA | extracted pump module | regulate, five corners |
 | startup_200p, 0 V to 4.05 V | at most 15 us | 4.92 to 7.84 us | extracted pump module | startup, five corners |
 | idle_current, no load | at most 10 uA | 4.35 uA | extracted pump module | idle, tt_1v55_27c |
 | bias_startup | at most 5 us | 1.22 to 1.64 us | schematic | bias, five corners |
 | restart_4v4 (project row), out 5 us after a restart | 4.365 to 4.635 V | 4.478 to 4.509 V | extracted pump module | restart, five corners |
-| pump_on_edge (project row) | at most 10 ns | 0.44 to 1.19 ns, samples 0.15 to 1.62 ns | extracted pump module | regulate, five corners and 20 samples |
+| pump_on_edge (project row) | at most 10 ns | 1.75 to 4.07 ns, samples 2.82 to 4.07 ns (bounded by the time step, below) | extracted pump module | regulate, five corners and 20 samples |
 | pump_on_glitches (project row) | 0 | 0, samples 0 | extracted pump module | regulate, five corners and 20 samples |
 | load_4v4_stretch | at least 60 uA | 75.7 to 80.5 uA | extracted pump module | forced, slow corners |
-| ripple_2n_stretch | at most 30 mV | 24.6 to 37.1 mV (not met at tt_1v55_27c, 30.8 mV, and ff_1v65_105c; pending list) | extracted pump module | regulate, five corners |
+| ripple_2n_stretch | at most 30 mV | 24.5 to 42.0 mV (not met at tt_1v55_27c, 30.6 mV, and both ff corners; pending list) | extracted pump module | regulate, five corners |
 
 The model, test-mode, logic and flow rows have no bench yet and are open.
 
@@ -111,25 +111,28 @@ from the same clean-clone run on 8 cores.
 
 | Bench | Simulated time | One run | Runs and time in all |
 |---|---|---|---|
-| regulate | from a pause to 0.6 us after the loop's third burst start (one burst more where the run opens with one), 8.1 to 12.8 us | 165 s | 33 runs, 101.9 min |
-| startup | to t90, 4.9 to 7.8 us | 83 s | 5 runs, 9.2 min |
-| restart | 5 us | 86 s | 5 runs, 6.9 min |
-| forced | 5 us | 120 s at ss_1v45_m40c | 2 runs, 4.1 min |
-| idle | 9 us | 87 s | 1 run, 1.5 min |
+| regulate | from a pause to 0.6 us after the loop's third burst start (one burst more where the run opens with one), 8.8 to 13.3 us | 160 s | 33 runs, 80.0 min |
+| startup | to t90, 4.9 to 7.8 us | 100 s | 5 runs, 10.2 min |
+| restart | 5 us | 87 s | 5 runs, 7.4 min |
+| forced | 5 us | 138 s at ss_1v45_m40c | 2 runs, 4.4 min |
+| idle | 9 us | 78 s | 1 run, 1.3 min |
 | bias | 20 us | under 1 s | 5 runs, and 5 more for the planted fault |
 | module | 8 us, one module | 6 s at ss_1v45_m40c | 2 runs, 0.2 min |
 
 Each time is the elapsed time of the run in that sign-off, where every
 ngspice run has one thread and at most eight run at once, so it stands
-for the run's CPU time. The whole `.ci/run` took 123.9 CPU-minutes (User
-time of `/usr/bin/time -v`, clean clone, empty HOME) and 16.8 minutes on 8
-cores: within the 180 that a 2-core CI machine allows, and 3% over the 120
-planned (pending list). The clean-clone run before it, of the same benches
-but for the burst counter's gates, took 105.5 CPU-minutes and simulated
-the same 8.1 to 12.8 us per regulate run; every bench, the unchanged
-startup bench too, ran about a sixth longer in the later run, so the figure
-moves by that much with the machine's load. Regulate takes five sixths of
-it. No run took more than 4.3 minutes (regulate, 254 s).
+for the run's CPU time. The whole `.ci/run` took 104.0 CPU-minutes (User
+time of `/usr/bin/time -v`, clean clone of the main branch, empty HOME)
+and 15.3 minutes on 8 cores, within the 120 that the plan gives it and the
+180 that a 2-core CI machine allows. Regulate takes three quarters of it.
+No run took more than 3.2 minutes (regulate, 190 s).
+
+The regulate deck keeps ngspice's default trtol of 7, which ngspice would
+otherwise cut to 1 for the whole circuit because the deck's burst counter
+is an XSPICE device. That halves its timepoints. ngspice then crosses a
+pump_on edge in one time step of up to 5 ns, so edge_ns reads the step
+(about 4 ns) where the edge itself takes about 1 ns. A slower edge or a
+plateau spans several steps and is measured.
 
 ## 3 Running it
 
