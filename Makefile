@@ -5,7 +5,7 @@ CONFIG  ?= signoff/boost.toml
 CORNER  ?= tt_1v55_27c
 CONFIGS  = signoff/pump_module.toml signoff/boost.toml
 
-.PHONY: all setup regulate bench test unit signoff pending clean layout extract layout-png
+.PHONY: all setup regulate bench test unit signoff pending clean layout extract layout-png flow logic
 
 all: test
 
@@ -32,7 +32,7 @@ unit:
 	python3 -m pytest -q tests
 
 # every configuration in signoff/, each whole; both run before the verdict
-signoff: setup extract
+signoff: setup extract flow
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
@@ -53,6 +53,17 @@ extract: layout
 # picture of the drawn module for the documentation
 layout-png: layout
 	$$PYTHON_EXE layout/plot_layout.py
+
+# test-mode logic through the stock flow: the routed netlist (with
+# supply pins) and the reports that the flow bench reads, under build/flow
+flow: build/flow/ctrl.routed.v
+
+build/flow/ctrl.routed.v: rtl/ctrl.sv flow/config.mk flow/ctrl.sdc flow/flow.sh
+	bash flow/flow.sh
+
+# test-mode logic in Icarus: its bench around the model, and the reset test
+logic:
+	bash tb/logic.sh
 
 clean:
 	rm -rf build
