@@ -11,10 +11,11 @@ all: test
 
 # tools the project needs, checked before anything runs
 setup:
-	@for tool in signoff ngspice magic python3; do \
+	@for tool in signoff ngspice magic python3 iverilog vvp yosys openroad; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 	@test -d "$$PDK_ROOT/sky130A/libs.tech/combined" || { echo "PDK_ROOT has no sky130A"; exit 1; }
+	@test -d "$$FLOW_HOME/platforms/sky130hd" || { echo "FLOW_HOME has no sky130hd platform"; exit 1; }
 	for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
 # main job: the regulate bench at typical, figures printed

@@ -139,8 +139,9 @@ plateau spans several steps and is measured.
 The sign-off tool `signoff` is required; the project builds on it and does
 not ship it. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failure is on the open list, signoff/pending, which the
-test command prints. ngspice, Magic, Netgen, KLayout and the SKY130 kit
-under `$PDK_ROOT` are required too.
+test command prints. ngspice, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD
+with its stock flow under `$FLOW_HOME`, and the SKY130 kit under
+`$PDK_ROOT` are required too.
 
 | Command | What it does |
 |---|---|
@@ -150,6 +151,8 @@ under `$PDK_ROOT` are required too.
 | `make layout` | The pump module's GDS under build/layout/ |
 | `make extract` | The pump module's extraction with each transistor's fingers merged, as the core benches simulate it |
 | `make layout-png` | The layout picture in doc/ |
+| `make flow` | ctrl through the stock OpenROAD flow (sky130hd, slow and fast corners), routed netlist and reports under build/flow/ |
+| `make logic` | The test-mode logic's bench around the real-number model and its reset test, in Icarus |
 
 On a fresh machine, `bash .ci/run` installs what is missing (make,
 python3, patch and pytest), checks the machine's tools and runs
