@@ -1,0 +1,497 @@
+laostackpump 4.5 V Boost Supply
+===============================
+
+1. Description
+--------------
+
+laostackpump is a charge-pump boost supply for SKY130 that runs from one
+primary cell of 1.45 to 1.65 V and regulates its output to one of eight
+settings from 3.8 to 4.5 V. It delivers at least 40 uA at 4.4 V from a
+worn cell, over -40 to 105 C, and needs no inductor.
+
+The output comes from four identical pump modules, each a symmetric
+three-stage stack-up charge pump. In each half of a module three bucket
+capacitors (cap_mim_m3_1, about 14.5 pF each) charge across the supply
+and are then stacked on it, so that the top plate reaches four times the
+supply and feeds the output through a rectifier. The two halves run in
+antiphase, so a module transfers charge twice per clock period. Each
+module behaves as a source of its no-load voltage behind an equivalent
+resistance:
+
+* V_NL = (4 + 4a + a^2)/(1 + 3a + a^2) vdd, about 3.9 vdd, where a is the
+  bottom-plate ratio of the buckets (below 1.5%).
+* Req = 3/(f C) with f C = 2 (2 MHz) Cb, about 52 kOhm per module and
+  13 kOhm for the four.
+
+The modules are clocked at 2 MHz, a quarter period apart, from the 8 MHz
+input clock. Regulation is pulse skipping. A res_xhigh_po divider of
+14 MOhm feeds a Schmitt-trigger comparator that holds the selected tap at
+the 0.4 V reference, and the comparator gates the clocks of all four
+modules together. A serial test interface can open the loop, force the
+pumps on and enable one module at a time, and the output can then be read
+at one twelfth on the monitor pin.
+
+2. Pins
+-------
+
+The pins of the IP are listed below in the order of its netlist port list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 50
+
+   * - Pin
+     - Type
+     - Function
+   * - vdd
+     - Supply
+     - Cell supply, 1.45 to 1.65 V
+   * - vss
+     - Ground
+     - Ground
+   * - clk
+     - Input
+     - Clock, 8 MHz
+   * - vref
+     - Input
+     - Reference, 0.4 V
+   * - sel0, sel1, sel2
+     - Input
+     - Output setting, code = 4 sel2 + 2 sel1 + sel0
+   * - rst_n
+     - Input
+     - Test-mode reset, active low, gives normal operation
+   * - tm_clk
+     - Input
+     - Test clock, about 10 MHz
+   * - tm_en
+     - Input
+     - Test frame enable
+   * - tm_sdi
+     - Input
+     - Test frame data, most significant bit first
+   * - mon
+     - Output
+     - Output voltage divided by 12 while the monitor is enabled,
+       otherwise high impedance
+   * - out
+     - Output
+     - Boosted supply, with an external 1 uF capacitor
+
+3. Operation
+------------
+
+3.1 Output Setting
+~~~~~~~~~~~~~~~~~~
+
+The code on sel0 to sel2 selects one of eight divider taps, each at
+0.4 V/(3.8 V + 0.1 V code) of the output. The settings are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 10 10 14
+
+   * - Code
+     - sel2
+     - sel1
+     - sel0
+     - out (V)
+   * - 0
+     - 0
+     - 0
+     - 0
+     - 3.8
+   * - 1
+     - 0
+     - 0
+     - 1
+     - 3.9
+   * - 2
+     - 0
+     - 1
+     - 0
+     - 4.0
+   * - 3
+     - 0
+     - 1
+     - 1
+     - 4.1
+   * - 4
+     - 1
+     - 0
+     - 0
+     - 4.2
+   * - 5
+     - 1
+     - 0
+     - 1
+     - 4.3
+   * - 6
+     - 1
+     - 1
+     - 0
+     - 4.4
+   * - 7
+     - 1
+     - 1
+     - 1
+     - 4.5
+
+3.2 Regulation
+~~~~~~~~~~~~~~
+
+While the tap is below the reference the comparator runs all four modules.
+Once the output has risen past the upper threshold the clocks stop at the
+end of their current phase, and the output falls at the rate set by the
+load until the lower threshold starts the next burst. The comparator's
+hysteresis is 1.5 to 2.2 mV at the tap, about 17 to 25 mV at the output.
+At light load the pauses grow long. In a pause only the clock input buffer
+and the sampling flop switch, while the comparator, the divider and the
+bias draw their static current.
+
+4. Electrical Characteristics
+-----------------------------
+
+4.1 Operating Conditions
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The characteristics hold under the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 8
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply, vdd
+     - 1.45
+     - 1.55
+     - 1.65
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 105
+     - C
+   * - Clock, clk
+     - 
+     - 8
+     - 
+     - MHz
+   * - Reference, vref
+     - 
+     - 0.4
+     - 
+     - V
+   * - Output capacitor
+     - 
+     - 1
+     - 
+     - uF
+
+The five simulated corners are tt_1v55_27c, ss_1v45_m40c, ss_1v45_105c,
+ff_1v65_m40c and ff_1v65_105c. The slow corners pair ss transistors with
+high-resistance and low-capacitance passives, and the fast corners pair
+ff transistors with low-resistance and high-capacitance passives.
+
+4.2 Characteristics
+~~~~~~~~~~~~~~~~~~~
+
+The table gives the figures of the clean-clone sign-off run of the
+project's overview, section 1 (Results), at the 4.5 V code. Min and max
+are taken over the five corners, and typical is the tt_1v55_27c figure
+where that run gives it. "Extracted" means that the four pump modules were
+simulated from the extracted layout and the other blocks from their
+schematics. Each row also gives the limit of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 9 9 9 7 14 16
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - Output voltage
+     - 20 uA, 2 nF
+     - 4.4907
+     - 
+     - 4.5020
+     - V
+     - 4.365 to 4.635
+     - regulate, extracted
+   * - Output voltage, mismatch
+     - 20 uA, 4 samples at each corner
+     - 4.4748
+     - 
+     - 4.5237
+     - V
+     - 4.365 to 4.635
+     - regulate, extracted
+   * - Setting error, codes 0 to 7
+     - 20 uA, tt_1v55_27c
+     - 0.017
+     - 
+     - 0.122
+     - %
+     - 3
+     - regulate, extracted
+   * - Output ripple
+     - 20 uA, 2 nF
+     - 24.6
+     - 30.8
+     - 37.1
+     - mV
+     - 80
+     - regulate, extracted
+   * - Efficiency
+     - 20 uA
+     - 51.1
+     - 
+     - 56.7
+     - %
+     - at least 20
+     - regulate, extracted
+   * - Load at 4.4 V, loop forced on
+     - ss_1v45_m40c, ss_1v45_105c
+     - 75.7
+     - 
+     - 80.5
+     - uA
+     - at least 40
+     - forced, extracted
+   * - Load at 4.4 V, one module
+     - ss_1v45_m40c, ss_1v45_105c
+     - 19.4
+     - 
+     - 20.2
+     - uA
+     - at least 10
+     - module, extracted
+   * - Start-up to 4.05 V
+     - 200 pF, no load
+     - 4.92
+     - 
+     - 7.84
+     - us
+     - 15
+     - startup, extracted
+   * - Start-up to 4.05 V into 1 uF
+     - no load, slow corners
+     - 
+     - 
+     - 
+     - ms
+     - 50
+     - model, not yet run
+   * - Supply current, regulated
+     - no load, tt_1v55_27c
+     - 
+     - 4.35
+     - 
+     - uA
+     - 10
+     - idle, extracted
+   * - Divider current
+     - tc of res_xhigh_po put back
+     - 0.236
+     - 
+     - 0.455
+     - uA
+     - 0.5
+     - regulate, extracted
+   * - Output 5 us after a restart
+     - out at 4.4 V, pumps discharged
+     - 4.478
+     - 
+     - 4.509
+     - V
+     - 4.365 to 4.635
+     - restart, extracted
+   * - Bias settling
+     - 1 us supply ramp
+     - 1.22
+     - 
+     - 1.64
+     - us
+     - 5
+     - bias, schematic
+
+Note that ngspice drops the temperature coefficient of res_xhigh_po, so
+the divider current is computed from the simulated string current with the
+kit's tc1 and tc2 put back at the corner's temperature and sheet
+resistance.
+
+4.3 Curves
+~~~~~~~~~~
+
+The curves are drawn by doc/plot_datasheet.py from one sign-off run, whose
+name each picture carries. The figure below gives the regulated output
+(with the mismatch samples beside it), the efficiency and the ripple at
+20 uA at every corner. It comes from the clean-clone sign-off of revision
+fce169e, which is later than the run of the table above and differs from
+it at the fast corners, where its ripple is 39.4 and 42.0 mV.
+
+.. image:: datasheet_corners.png
+   :width: 100%
+
+The forced-on load line and the start-up into 1 uF are drawn from the
+model bench's V_NL and Req at each corner, which the run shown here does
+not yet hold, so they are left out. Efficiency and ripple against load are
+left out as well, because every bench of the sign-off runs at 20 uA alone.
+
+5. Test Mode
+------------
+
+5.1 Frames
+~~~~~~~~~~
+
+The tester shifts 8-bit frames into the test logic, most significant bit
+first, on rising edges of tm_clk while tm_en is high. A frame takes effect
+on the first rising edge of tm_clk after tm_en falls, and only if exactly
+eight bits were shifted and its high nibble is the key 0xA. Other frames
+and unknown modes are ignored. rst_n low gives mode 0 at once, and every
+output of the logic is registered.
+
+5.2 Modes
+~~~~~~~~~
+
+The low nibble of a frame selects one of the modes below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 34 10 12 10 10
+
+   * - Mode
+     - Function
+     - force
+     - en[3:0]
+     - monen
+     - bleed
+   * - 0
+     - Normal operation
+     - 0
+     - 1111
+     - 0
+     - 0
+   * - k = 1 to 4
+     - Module k-1 alone, loop open
+     - 1
+     - one-hot k-1
+     - 1
+     - 0
+   * - 5
+     - Every module, loop open
+     - 1
+     - 1111
+     - 1
+     - 0
+   * - 6
+     - Discharge
+     - 0
+     - 0000
+     - 1
+     - 1
+
+In modes 1 to 5 the enabled modules run whatever the comparator says, and
+the output rises towards their no-load voltage. In mode 6 every module
+stops and a bleed of about 10 uA discharges the output.
+
+5.3 Module Read
+~~~~~~~~~~~~~~~
+
+A module is read from a discharged output, so that a weak module read
+after a strong one shows its own no-load voltage. The tester sends mode 6
+until out is below 3 V, then mode k, and reads V_NL of module k-1 as 12
+times the monitor once the monitor has settled. It ends with mode 6 and
+then mode 0.
+
+The stopped modules keep one half of their buckets stacked on out through
+the rectifiers, about 20 pF, so the bleed alone takes about 10 us to bring
+out from 6 V below 3 V. A discharge path on the load board shortens it,
+and it must be open during the read. With a tester input of 10 pF on the
+monitor tap's source impedance (section 6.2) the monitor settles with a
+time constant of about 11 us. Fast steps of out also reach the monitor
+through the divider's speed-up capacitor, about 2% of the step, and decay
+with the same time constant.
+
+The testmode bench runs this sequence on the whole circuit at
+tt_1v55_27c with no load. It starts where the read of another module ends,
+with out at 4 vdd and the tester's input at a twelfth of it, sends mode 6
+and then mode 1, and lets a 20 kOhm load-board path take out to 2.33 V in
+the last 0.4 us of the discharge. ctrl runs as its routed netlist. The
+results below are those of that run, read over the last microsecond, 25 us
+after module 0 was selected.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 10 14 24
+
+   * - Figure
+     - Result
+     - Unit
+     - Limit
+     - Source
+   * - out, module 0 alone, no load
+     - 5.861
+     - V
+     - 
+     - testmode, extracted
+   * - 12 mon against out
+     - 0.26
+     - %
+     - at most 1
+     - testmode, extracted
+   * - Remaining lag of the monitor
+     - 0.18
+     - %
+     - 
+     - testmode, extracted
+   * - Clock edges of modules 1 to 3 while module 0 is selected
+     - 0
+     - 
+     - 0
+     - testmode, extracted
+
+Of the 0.26%, about 0.1% is the 1 GOhm tester input on the 1 MOhm tap and
+the rest is the lag that the monitor still had at the read. The module's
+no-load output of 5.861 V (3.78 vdd) lies 3.8% below the stack-up equation
+of section 1 with a = 0.009. The bench fails a read whose out does not
+settle within 5% of that equation, so a loop left closed or a dead module
+cannot pass.
+
+6. Application Notes
+--------------------
+
+6.1 Output Capacitor and Start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 1 uF capacitor is placed on out. From 0 V the four modules charge it
+through their equivalent resistance in parallel, about 17.5 kOhm at the
+slow corner, so out reaches 90% of the 4.5 V setting in about 22 ms there
+against the specification's 50 ms. This is an estimate from the load line,
+and the model bench that checks it has not run yet. A load drawn during
+start-up slows it by the share of the pumps' current that it takes.
+
+6.2 Monitor Input
+~~~~~~~~~~~~~~~~~
+
+The tester's input on mon must be at least 1 GOhm. The monitor tap has
+about 1 MOhm of source impedance, so a 100 MOhm input reads about 1% low
+and a 1 GOhm input about 0.1% low.
+
+6.3 Back-end During Test
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The back-end supplied from out must be off in modes 1 to 5. With the loop
+open and no load, out rises towards four times the supply, 6.6 V at
+1.65 V, which is more than the back-end's 5 V devices may see. The
+production test leaves the part in mode 6 and then mode 0 before the
+back-end is powered.
