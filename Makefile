@@ -5,7 +5,7 @@ CONFIG  ?= signoff/boost.toml
 CORNER  ?= tt_1v55_27c
 CONFIGS  = signoff/pump_module.toml signoff/boost.toml
 
-.PHONY: all setup regulate bench test unit signoff pending clean layout extract layout-png flow logic
+.PHONY: all setup regulate bench test unit signoff pending clean layout extract layout-png flow cosim logic
 
 all: test
 
@@ -33,7 +33,7 @@ unit:
 	python3 -m pytest -q tests
 
 # every configuration in signoff/, each whole; both run before the verdict
-signoff: setup extract flow
+signoff: setup extract flow cosim
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
@@ -61,6 +61,15 @@ flow: build/flow/ctrl.routed.v
 
 build/flow/ctrl.routed.v: rtl/ctrl.sv flow/config.mk flow/ctrl.sdc flow/flow.sh
 	bash flow/flow.sh
+
+# routed ctrl with the kit's cell models, as the testmode bench runs it
+# through d_cosim
+CELL_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+cosim: build/flow/ctrl.vvp
+
+build/flow/ctrl.vvp: build/flow/ctrl.routed.v flow/ctrl_cosim.v
+	iverilog -g2012 -DFUNCTIONAL -DUSE_POWER_PINS -DUNIT_DELAY=#1 -s ctrl_cosim -o $@ \
+	  $(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v build/flow/ctrl.routed.v flow/ctrl_cosim.v
 
 # test-mode logic in Icarus: its bench around the model, and the reset test
 logic:
