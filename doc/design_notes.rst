@@ -473,3 +473,66 @@ module). The same deck without xmu had read 37.0 mV there. The burst ends
 on a whole transfer, so a step change in where the comparator's edge falls
 against the module clocks moves the ripple by up to one packet. The
 figure is given as run, and the ripple row holds with 38 mV to spare.
+
+43. Reset never reached the test-mode flops
+-------------------------------------------
+
+In the first run of the logic bench, rst_n was declared low at time 0,
+which gives no falling edge, so the asynchronous reset never fired, the
+flops stayed unknown and the model stopped pumping on an unknown enable
+(logic, 3 failures). The bench now drives rst_n from high to low at
+10 ns.
+
+44. The flow wrote the force port bare
+--------------------------------------
+
+force is a reserved word in Verilog, so ctrl names its port \force. The
+stock flow's final netlist wrote it bare, which no Verilog reader accepts
+(first make flow). flow/flow.sh escapes it in build/flow/ctrl.routed.v and
+fails when the escaped port is missing.
+
+45. An enable on every frame bit
+--------------------------------
+
+The first synthesis of ctrl gave 74 cells against about 40 planned,
+because each bit of the frame register had an enable multiplexer (first
+make flow). The frame now shifts on every tm_clk edge and the bit count
+alone decides whether a frame is whole, which gives 57 cells after
+synthesis and 73 after placement with port and clock buffers.
+
+46. Edge check of the logic bench at gate level
+-----------------------------------------------
+
+The logic bench's check that outputs move only at a tm_clk edge assumed
+zero delay, and on the routed netlist with unit delays it failed 15 times
+(logic bench on the routed netlist, one run outside CI). The check allows
+10 ns after an edge or a reset, which still catches a combinational monen.
+
+47. d_cosim and bus order
+-------------------------
+
+In the first testmode run module 3 ran alone where mode 1 selects module
+0 (testmode, tt_1v55_27c, 3 us read). d_cosim maps a Verilog bus with its
+most significant bit first, so boost_top lists en3 to en0. The
+measurement refused the run, because it counts clock edges on the other
+modules.
+
+48. Powered routed netlist gave no outputs
+------------------------------------------
+
+The routed netlist of ctrl carries supply ports and orders its ports by
+name. Through d_cosim the supplies never reached Icarus, and every output
+stayed at 0 (d_cosim run of the routed netlist alone). flow/ctrl_cosim.v
+ties the supplies and restores the port order of the RTL.
+
+49. The stopped modules slow the discharge
+------------------------------------------
+
+In mode 6 out fell only from 6.18 to 5.49 V in 1.5 us (testmode,
+tt_1v55_27c, first run), because each stopped module keeps one half
+stacked on out through its rectifier, about 20 pF in all, and the 10 uA
+bleed alone would take about 10 us, which made a run of about 55 us. The
+testmode bench adds a 20 kOhm discharge path of the load board through an
+nfet_g5v0d10v5 in the last part of mode 6. With 0.5 us it took out to
+1.3 V, and the step reached mon through the speed-up capacitor (about 2%
+of the step), so the path is on for 0.4 us and leaves out at 2.33 V.
