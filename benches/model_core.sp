@@ -13,13 +13,13 @@
 cload out 0 200p
 iload out 0 {iload}
 
-.tran 5n 5u
+.tran 5n 3u
 
 .control
 save v(out) i(vsup)
 run
 
-* The model bench averages over the eight whole module periods after
+* The model bench averages over the four whole module periods after
 * two from the warm start.
 wrdata core.wave v(out) i(vsup)
 wrdata start.wave v(out) v(nstack) v(xcore.xpm0.t3_a) v(nstack) v(xcore.xpm1.t2_a) v(nmiddle)

@@ -4,6 +4,7 @@
 * bucket.inc with the MIM units of the six extracted buckets.
 .param vhold = {3.5*vdd}
 .param vstep = {max(vhold - vdd, 0)/3}
+.param tstop = 2.5u
 
 * supply through the cell's source impedance
 vsup vsrc 0 {vdd}
@@ -44,18 +45,18 @@ cload out 0 50p
 * bucket units on a 1 V/us ramp
 *----------------------------------------------------------------------
 * bucket.inc puts each bucket's units on its own 0 V source below vramp.
-vramp ramp 0 pwl(0 0 3u 3)
+vramp ramp 0 pwl(0 0 2u 2)
 .include bucket.inc
 
-.tran 5n 3u
+.tran 5n {tstop}
 
 .control
 save i(vhold) i(vsup)
 save i(vbucket_1a) i(vbucket_1b) i(vbucket_2a) i(vbucket_2b) i(vbucket_3a) i(vbucket_3b)
 run
 
-* The model bench averages over two halves of four whole module periods
-* from 1 us on.
+* The model bench averages over the second and last two fifths of the
+* run, each of whole module periods.
 wrdata module.wave i(vhold) i(vsup)
 + i(vbucket_1a) i(vbucket_1b) i(vbucket_2a) i(vbucket_2b) i(vbucket_3a) i(vbucket_3b)
 .endc

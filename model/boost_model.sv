@@ -6,24 +6,27 @@
 // force is a Verilog keyword, so the port is the escaped identifier
 // \force and is connected as .\force (signal) or by position.
 module boost_model #(
+    // Defaults are the model bench's fit at tt_1v55_27c, and the
+    // comparator's figures of comparator_block.
+
     // supply and pump modules, V and Ohm
     parameter real VDD          = 1.55,
-    parameter real VNL0         = 6.0,
-    parameter real REQ0         = 60.0e3,
-    parameter real VNL1         = 6.0,
-    parameter real REQ1         = 60.0e3,
-    parameter real VNL2         = 6.0,
-    parameter real REQ2         = 60.0e3,
-    parameter real VNL3         = 6.0,
-    parameter real REQ3         = 60.0e3,
+    parameter real VNL0         = 5.837,
+    parameter real REQ0         = 45.97e3,
+    parameter real VNL1         = 5.837,
+    parameter real REQ1         = 45.97e3,
+    parameter real VNL2         = 5.837,
+    parameter real REQ2         = 45.97e3,
+    parameter real VNL3         = 5.837,
+    parameter real REQ3         = 45.97e3,
 
     // module current over its load line, measured with out held at 0 to 4 V
-    parameter real GAIN_0V      = 1.0,
-    parameter real GAIN_1V      = 1.0,
-    parameter real GAIN_2V      = 1.0,
-    parameter real GAIN_3V      = 1.0,
-    parameter real GAIN_4V      = 1.0,
-    parameter real V_LINE       = 4.5,
+    parameter real GAIN_0V      = 0.445,
+    parameter real GAIN_1V      = 0.535,
+    parameter real GAIN_2V      = 0.675,
+    parameter real GAIN_3V      = 0.909,
+    parameter real GAIN_4V      = 0.996,
+    parameter real V_LINE       = 5.196,
 
     // output node, F, A and V
     parameter real C_OUT        = 1.0e-6,
@@ -40,7 +43,7 @@ module boost_model #(
     parameter real V_CODE0      = 3.8,
     parameter real V_CODE_STEP  = 0.1,
     parameter real R_DIV        = 14.0e6,
-    parameter real R_BLEED      = 450.0e3,
+    parameter real R_BLEED      = 453.5e3,
 
     // integration step, ns
     parameter real STEP_NS      = 5.0

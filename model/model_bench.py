@@ -30,13 +30,14 @@ FIT_DROPS = (0.6, 1.2, 1.8, 2.4)
 FIT_STEP = 0.6
 FIT_EXTRA = 4
 
-# module runs: averages over two halves of four periods after two
-SETTLE_FROM, MIDDLE, SETTLE_TO = 1e-6, 2e-6, 3e-6
+# module runs: averages over the second and last two fifths of the run,
+# and one run twice as long where a hold near no load settles slowly
+MODULE_RUNS = (2.5e-6, 5e-6)
 SETTLE_SHARE, SETTLE_FLOOR = 0.03, 0.2e-6
 RAMP_SLOPE = 1e6
 
-# forced core run: eight periods after two, first and last period
-CORE_FROM, CORE_TO, PERIOD = 1e-6, 5e-6, 500e-9
+# forced core run: four periods after two, first and last period
+CORE_FROM, CORE_TO, PERIOD = 1e-6, 3e-6, 500e-9
 CORE_CAPACITANCE = 200e-12 + 250e-15
 
 # divider strings held at this voltage
@@ -174,17 +175,21 @@ def hold_voltages(vdd, found):
 
 def run_module(folder, header, netlist, name, volts):
     """Mean out and supply currents of one module held at volts, and its buckets' MIM capacitance."""
-    run_spice(folder, f"module_{name}", deck_text("benches/model_module.sp", header, netlist, {"vhold": volts}))
-    wave = folder / f"module_{name}.wave"
-    (folder / "module.wave").replace(wave)
-    time, columns = read_wave(wave, ["out", "supply"] + [f"bucket_{bucket}" for bucket in BUCKETS])
-    mean = lambda column, a, b: load_line.window_mean(time, columns[column], a, b)  # noqa: E731
-    early = mean("out", SETTLE_FROM, MIDDLE)
-    late = mean("out", MIDDLE, SETTLE_TO)
-    if abs(late - early) > max(SETTLE_SHARE * abs(late), SETTLE_FLOOR):
+    for stop in MODULE_RUNS:
+        params = {"vhold": volts, "tstop": stop}
+        run_spice(folder, f"module_{name}", deck_text("benches/model_module.sp", header, netlist, params))
+        wave = folder / f"module_{name}.wave"
+        (folder / "module.wave").replace(wave)
+        time, columns = read_wave(wave, ["out", "supply"] + [f"bucket_{bucket}" for bucket in BUCKETS])
+        mean = lambda column, a, b: load_line.window_mean(time, columns[column], a, b)  # noqa: E731
+        early = mean("out", stop / 5, 3 * stop / 5)
+        late = mean("out", 3 * stop / 5, stop)
+        if abs(late - early) <= max(SETTLE_SHARE * abs(late), SETTLE_FLOOR):
+            break
+    else:
         raise BenchError(f"module held at {volts:.3f} V has not settled: {early * 1e6:.3f} then {late * 1e6:.3f} uA")
-    mim = {bucket: mean(f"bucket_{bucket}", 0.5e-6, 2.5e-6) / RAMP_SLOPE for bucket in BUCKETS}
-    return (early + late) / 2, -mean("supply", SETTLE_FROM, SETTLE_TO), mim
+    mim = {bucket: mean(f"bucket_{bucket}", 0.5e-6, 2e-6) / RAMP_SLOPE for bucket in BUCKETS}
+    return (early + late) / 2, -mean("supply", stop / 5, stop), mim
 
 
 def module_figures(folder, header, netlist, vdd, found):
@@ -330,6 +335,11 @@ def core_figures(folder, header, netlist, start):
 #----------------------------------------------------------------------
 # main
 #----------------------------------------------------------------------
+def children_cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
 def bench():
     folder = Path(setting("DIR"))
     header = readable(setting("HEADER"), "corner header")
@@ -341,6 +351,7 @@ def bench():
 
     found = load_line.buckets(netlist.read_text())
     runs = module_figures(folder, header, netlist, vdd, found)
+    module_cpu = children_cpu()
     model = fit(vdd, found, runs)
     line = model["line"]
 
@@ -348,6 +359,7 @@ def bench():
     tau = resistance * CORE_CAPACITANCE
     span = CORE_TO - CORE_FROM - PERIOD
     core = core_figures(folder, header, netlist, start)
+    core_cpu = children_cpu() - module_cpu
     forced = model_forced(folder, vdd, model, runs, start)
     transistors = load_line.settled_output(core["mean_v"], core["first_v"], core["last_v"], span, tau)
     modelled = load_line.settled_output(forced["mean_v"], forced["first_v"], forced["last_v"], span, tau)
@@ -379,8 +391,9 @@ def bench():
     figures += [(f"gain_{volts:.0f}v", gain, 4) for volts, gain in zip(load_line.TABLE_VOLTS, model["gains"])]
     figures += [(f"iout_{m}_ua", runs["current"][m] * 1e6, 4) for m in HOLDS + tuple(runs["fits"])]
     figures += [(f"vhold_{m}_v", runs["volts"][m], 5) for m in runs["fits"]]
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures.append(("simulation_cpu_s", used.ru_utime + used.ru_stime, 4))
+    total = children_cpu()
+    figures += [("module_cpu_s", module_cpu, 4), ("core_cpu_s", core_cpu, 4),
+                ("icarus_cpu_s", total - module_cpu - core_cpu, 3), ("simulation_cpu_s", total, 4)]
     for name, value, digits in figures:
         print(f"{name} = {value:.{digits}g}" if name != "fit_points" else f"{name} = {value:d}")
 

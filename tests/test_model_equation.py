@@ -3,7 +3,6 @@
 #----------------------------------------------------------------------
 import math
 import os
-import shutil
 import sys
 
 import pytest
@@ -17,9 +16,6 @@ R_DIV = 14e6
 
 # the first falling clock edge, at 125 ns, lets the modules run
 RUN_FROM_NS = 125.0
-
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is required")
-
 
 def one_module(**extra):
     params = {"VNL0": VNL, "REQ0": REQ, "VNL1": 1.0, "REQ1": 1e12, "VNL2": 1.0, "REQ2": 1e12,
