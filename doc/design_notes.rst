@@ -536,3 +536,36 @@ testmode bench adds a 20 kOhm discharge path of the load board through an
 nfet_g5v0d10v5 in the last part of mode 6. With 0.5 us it took out to
 1.3 V, and the step reached mon through the speed-up capacitor (about 2%
 of the step), so the path is on for 0.4 us and leaves out at 2.33 V.
+
+50. The model bench, one module a run
+-------------------------------------
+
+The first model bench read "Cannot read environmental variable ROOT",
+because core_harness.inc names $ROOT, which signoff replaces only in
+plain decks; the bench sets ROOT in ngspice's environment. Nine extracted
+modules held at nine voltages in one deck then cost 150 CPU-s at
+tt_1v55_27c, 14 s a module against 8.6 s alone, and two divider copies
+added 11.5 s. Each hold is now its own short run and the divider an
+operating-point deck. On the patched copy of the planted fault no hold
+reached the module's share of 30 uA and the bench crashed, which does not
+count as a caught fault, so the holds step on until they bracket it. A
+hold near no load at ff_1v65_m40c (6.038 V) read 4.21 uA and then 4.42 uA
+and had not settled, so a hold that moves is run again twice as long.
+vnl_equation reads 5.07% at ss_1v45_105c (4.92% with longer averaging
+windows), where the three fit points lie on one line and V_NL is about
+5.40 V against 5.69 V from the equation.
+
+51. Forced core from the warm start
+-----------------------------------
+
+With a sense source on each module, the warm-started forced core ran one
+module pair weaker than the other (7.0 to 7.4 uA against 8.2 to 8.5 uA)
+for 2.5 to 4 us, after which all four rose together (model bench copies,
+tt_1v55_27c and ff_1v65_m40c); at tt_1v55_27c the weak pair's t1_a and
+t1_b means differed by 40 to 55 mV. A balanced module gives the single
+module's load line, so most of the 17 to 31 mV of model_agreement is this
+start. In one run at ff_1v65_m40c with a 4.5 us core run, out fell
+230 mV at 2.0 us while the supply current rose from 273 to 367 uA, and
+vout30_err_mv read 174 mV; the same corner gave 0.8 to 17 mV in the other
+runs, with clean module clocks in a debug copy. Neither is mended yet
+(pending list).

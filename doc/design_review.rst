@@ -88,16 +88,20 @@ it.
      - A bleed of about 10 uA (bleed pin) discharges out in mode 6. The
        speed-up capacitor is two MIM units in series, their common plate
        held at the string midpoint by an off PMOS, so each sees about out/2.
-     - divider_block (string and bleed). The ctrl bench and the testmode
-       bench are not built.
+     - divider_block (string and bleed). The logic bench reads module 2,
+       given a V_NL of 5.2 V, after module 0 at 6.0 V with mode 6 between
+       them and reads 5.180 V (logic, failures 0). The testmode bench
+       discharges out to 2.33 V in mode 6 before it selects module 0
+       (testmode, tt_1v55_27c).
    * - 8
      - Monitor loading. The out/9 tap of a 12 MOhm string reads 1.17% low
        into 100 MOhm.
      - Blocks testmode_monitor
      - The monitor has its own out/12 tap, and the tester input is 1 GOhm
        and 10 pF.
-     - The testmode bench is not built. Every bench of the core loads mon
-       with 1 GOhm and 10 pF.
+     - testmode at tt_1v55_27c loads mon with 1 GOhm and 10 pF and reads
+       12 times mon within 0.26% of out (testmode_monitor). Every bench of
+       the core loads mon the same way.
    * - 9
      - CI time. About 57 transistor runs, and an idle burst cycle of up to
        190 us.
@@ -157,10 +161,14 @@ the run that covers it.
      - Test-mode rows pass with the loop still closed or with a dead
        module, because 12 times mon equals out in both cases.
      - The production test cannot find a weak module
-     - Not built yet. The testmode bench's entry on the pending list
-       carries the rule: its measurement fails unless module 0's clock
-       toggles and out settles within 5% of the V_NL fitted at typical.
-     - testmode bench, not built.
+     - meas/testmode.py fails a run unless mode 6 took out below 3 V
+       first, module 0 stays selected alone with ck0 toggling, and out
+       settles within 5% of the stack-up V_NL of the run's own supply
+       (6.09 V at 1.55 V). Its tests include a closed loop and a dead
+       module, which must fail.
+     - testmode at tt_1v55_27c: out 5.861 V, 99 edges on ck0, none on
+       the other modules (testmode_isolation), 12 times mon within 0.26%
+       of out.
 
 3. Review of the Changes After the First Landing
 ------------------------------------------------
@@ -206,8 +214,11 @@ and the run that covers it.
    * - 12
      - The testmode read is slow, about 40 us after out settles.
      - testmode_monitor hits the run's time-out
-     - Not built yet; the testmode bench is on the pending list.
-     - testmode at tt, not built.
+     - The testmode run starts as another module's read ends (out at
+       4 vdd, mon at a twelfth of it) and reads 25 us after module 0 is
+       selected, when the monitor's remaining tail, taken from three read
+       windows, is 0.18%. The run takes about 9.6 CPU-minutes.
+     - testmode at tt_1v55_27c (testmode_monitor).
    * - 13
      - The glitch count could not see a plateau at 0.7 V, because it
        detected pump_on at half the supply.
