@@ -200,10 +200,10 @@ ff transistors with low-resistance and high-capacitance passives.
 4.2 Characteristics
 ~~~~~~~~~~~~~~~~~~~
 
-The table gives the figures of the clean-clone sign-off run of the
-project's overview, section 1 (Results), at the 4.5 V code. Min and max
-are taken over the five corners, and typical is the tt_1v55_27c figure
-where that run gives it. "Extracted" means that the four pump modules were
+The table gives the figures of the last clean-clone sign-off run, which
+the project's overview lists in its section 1 (Results), at the 4.5 V
+code. Min and max are taken over the five corners, and typical is the
+tt_1v55_27c figure. "Extracted" means that the pump modules were
 simulated from the extracted layout and the other blocks from their
 schematics. Each row also gives the limit of the specification.
 
@@ -221,41 +221,41 @@ schematics. Each row also gives the limit of the specification.
      - Source
    * - Output voltage
      - 20 uA, 2 nF
-     - 4.4907
-     - 
-     - 4.5020
+     - 4.4906
+     - 4.4978
+     - 4.5051
      - V
      - 4.365 to 4.635
      - regulate, extracted
    * - Output voltage, mismatch
      - 20 uA, 4 samples at each corner
-     - 4.4748
+     - 4.4749
      - 
-     - 4.5237
+     - 4.5266
      - V
      - 4.365 to 4.635
      - regulate, extracted
    * - Setting error, codes 0 to 7
      - 20 uA, tt_1v55_27c
-     - 0.017
+     - 0.022
      - 
-     - 0.122
+     - 0.116
      - %
      - 3
      - regulate, extracted
    * - Output ripple
      - 20 uA, 2 nF
-     - 24.6
-     - 30.8
-     - 37.1
+     - 24.5
+     - 30.6
+     - 42.0
      - mV
      - 80
      - regulate, extracted
    * - Efficiency
      - 20 uA
-     - 51.1
-     - 
-     - 56.7
+     - 50.5
+     - 56.8
+     - 57.3
      - %
      - at least 20
      - regulate, extracted
@@ -269,28 +269,52 @@ schematics. Each row also gives the limit of the specification.
      - forced, extracted
    * - Load at 4.4 V, one module
      - ss_1v45_m40c, ss_1v45_105c
-     - 19.4
+     - 19.5
      - 
      - 20.2
      - uA
      - at least 10
      - module, extracted
+   * - Module no-load voltage, V_NL
+     - fitted load line
+     - 5.401
+     - 5.837
+     - 6.213
+     - V
+     - 
+     - model bench, extracted
+   * - Module resistance, Req
+     - fitted load line
+     - 39.8
+     - 46.0
+     - 53.4
+     - kOhm
+     - 
+     - model bench, extracted
    * - Start-up to 4.05 V
      - 200 pF, no load
      - 4.92
-     - 
+     - 5.74
      - 7.84
      - us
      - 15
      - startup, extracted
    * - Start-up to 4.05 V into 1 uF
      - no load, slow corners
+     - 24.7
      - 
-     - 
-     - 
+     - 25.8
      - ms
      - 50
-     - model, not yet run
+     - model, fitted to the extracted module
+   * - Model against transistors
+     - out at 30 uA, forced on
+     - 17.2
+     - 29.9
+     - 30.6
+     - mV
+     - 50
+     - model bench, extracted
    * - Supply current, regulated
      - no load, tt_1v55_27c
      - 
@@ -302,7 +326,7 @@ schematics. Each row also gives the limit of the specification.
    * - Divider current
      - tc of res_xhigh_po put back
      - 0.236
-     - 
+     - 0.323
      - 0.455
      - uA
      - 0.5
@@ -310,7 +334,7 @@ schematics. Each row also gives the limit of the specification.
    * - Output 5 us after a restart
      - out at 4.4 V, pumps discharged
      - 4.478
-     - 
+     - 4.502
      - 4.509
      - V
      - 4.365 to 4.635
@@ -318,7 +342,7 @@ schematics. Each row also gives the limit of the specification.
    * - Bias settling
      - 1 us supply ramp
      - 1.22
-     - 
+     - 1.40
      - 1.64
      - us
      - 5
@@ -332,20 +356,32 @@ resistance.
 4.3 Curves
 ~~~~~~~~~~
 
-The curves are drawn by doc/plot_datasheet.py from one sign-off run, whose
-name each picture carries. The figure below gives the regulated output
-(with the mismatch samples beside it), the efficiency and the ripple at
-20 uA at every corner. It comes from the clean-clone sign-off of revision
-fce169e, which is later than the run of the table above and differs from
-it at the fast corners, where its ripple is 39.4 and 42.0 mV.
+The curves are drawn by doc/plot_datasheet.py from the sign-off run of
+the table above, whose name each picture carries. The figure below gives
+the regulated output (with the mismatch samples beside it), the
+efficiency and the ripple at 20 uA at every corner.
 
 .. image:: datasheet_corners.png
    :width: 100%
 
-The forced-on load line and the start-up into 1 uF are drawn from the
-model bench's V_NL and Req at each corner, which the run shown here does
-not yet hold, so they are left out. Efficiency and ripple against load are
-left out as well, because every bench of the sign-off runs at 20 uA alone.
+The forced-on load line of the four modules follows from the model
+bench's V_NL and Req at each corner and the divider's draw. The points
+are the transistor benches' regulated output at 20 uA and their load at
+4.4 V.
+
+.. image:: datasheet_load_line.png
+   :width: 80%
+
+Start-up into 1 uF follows the model's equation with the gain measured on
+the extracted module below its fitted range, where the charge switches
+lose gate drive. The points are the model bench's own t90 at the slow
+corners.
+
+.. image:: datasheet_startup_1u.png
+   :width: 80%
+
+Efficiency and ripple against load are not drawn, because every bench of
+the sign-off runs at 20 uA alone.
 
 5. Test Mode
 ------------
@@ -474,11 +510,14 @@ cannot pass.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A 1 uF capacitor is placed on out. From 0 V the four modules charge it
-through their equivalent resistance in parallel, about 17.5 kOhm at the
-slow corner, so out reaches 90% of the 4.5 V setting in about 22 ms there
-against the specification's 50 ms. This is an estimate from the load line,
-and the model bench that checks it has not run yet. A load drawn during
-start-up slows it by the share of the pumps' current that it takes.
+through their equivalent resistance in parallel, about 13 kOhm at the
+slow corner, but at low out the charge switches lose gate drive, and a
+module gives only 0.40 to 0.49 of its load line's current at 0 V and
+0.86 to 0.93 of it at 3 V. The model, fitted to the extracted module at the corner with that
+low-out gain, reaches 90% of the 4.5 V setting in 25.8 ms at ss_1v45_m40c
+and 24.7 ms at ss_1v45_105c, against the specification's 50 ms. A load
+drawn during start-up slows it by the share of the pumps' current that
+it takes.
 
 6.2 Monitor Input
 ~~~~~~~~~~~~~~~~~

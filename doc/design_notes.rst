@@ -552,8 +552,12 @@ count as a caught fault, so the holds step on until they bracket it. A
 hold near no load at ff_1v65_m40c (6.038 V) read 4.21 uA and then 4.42 uA
 and had not settled, so a hold that moves is run again twice as long.
 vnl_equation reads 5.07% at ss_1v45_105c (4.92% with longer averaging
-windows), where the three fit points lie on one line and V_NL is about
-5.40 V against 5.69 V from the equation.
+windows in an earlier version of the bench). Holds of 5 and 10 us there
+read 5.04% (model, ss_1v45_105c, a copy of the bench with longer fit
+holds): 5.476, 5.252, 5.028 and 4.803 V give -1.42, 2.95, 7.28 and
+11.64 uA, one straight line that crosses zero at 5.40 V against 5.69 V
+from the equation. The module's own no-load output is short at that
+corner, so the row stays open (pending list).
 
 51. Forced core from the warm start
 -----------------------------------

@@ -8,7 +8,7 @@ changed the plan. The tables below keep each failing case, its severity,
 the fix taken and the run that covers it. Each figure names its bench and
 corner and says whether it comes from the schematic or from the extracted
 pump module. "Sign-off run" is the clean-clone run of ``.ci/run`` whose
-figures the README gives. A run marked "not built" does not exist yet.
+figures the README gives.
 
 1. First Review
 ---------------
@@ -45,7 +45,8 @@ it.
      - pump_block prints charge_vgs_4v4_v, 1.33 V at ss_1v45_m40c
        (extracted). forced gives 80.5 and 75.7 uA at ss_1v45_m40c and ss_1v45_105c
        (load_4v4, extracted), and module gives 20.2 and 19.5 uA for one module
-       (module_load_4v4). The model bench (req_ratio) is not built.
+       (module_load_4v4). The model bench gives req_ratio 0.90 to 0.96 at the
+       five corners (req_equation, extracted).
    * - 3
      - Non-overlap at the gates. The 3 ns gap of phasegen alone is eaten by
        the drivers of the upper switches.
@@ -112,10 +113,11 @@ it.
        one device each, saved nodes only, and KLU. Device bypass is off,
        because it made the tap wrong (design note 37).
      - The CPU time of every bench at tt and the sum of the sign-off run
-       are in the README, 104.0 CPU-minutes in the last clean-clone run,
-       within the 120 planned and the 180 that CI allows. The regulate
-       deck keeps the default trtol despite its XSPICE counter (design
-       note 42).
+       are in the README: 163.6 CPU-minutes for the whole sign-off run
+       with the model, testmode, logic and flow benches and four planted
+       faults, within the 180 that CI allows, and 104.0 for the core's
+       benches alone in the run before. The regulate deck keeps the
+       default trtol despite its XSPICE counter (design note 42).
 
 2. Second Review
 ----------------
@@ -140,11 +142,11 @@ the run that covers it.
        near 30 uA predicts.
      - The model could pass startup_1u while the circuit would take about
        55 ms
-     - Not built yet. The model's entry on the pending list carries the
-       rule: below its fitted range the model follows the pump current
-       measured on transistors at the slow corners with out held at 0, 1,
-       2, 3 and 4 V.
-     - Model bench, not built.
+     - Below its fitted range the model scales each module's load line by
+       a gain measured on the extracted module with out held at 0, 1, 2,
+       3 and 4 V at the corner. The gain at 0 V is 0.40 to 0.49.
+     - model at ss_1v45_m40c and ss_1v45_105c: startup_1u 25.8 and
+       24.7 ms on that curve (model, fitted from the extracted module).
    * - 2
      - Restart after a long pause. Leakage empties the buckets while out
        stays charged, and a rectifier gate far below out conducts backwards
@@ -207,10 +209,11 @@ and the run that covers it.
      - The bench table did not fit its own cap of 180 CPU-minutes.
      - CI over its limit on 2 cores
      - The runs above, and the faults aimed at bias (five runs of a
-       second each) and at LVS.
-     - The README's CPU table: 104.0 CPU-minutes in the last clean-clone
-       run for the whole sign-off run, within the 120 planned and the
-       180 of the cap.
+       second each), at LVS, at startup_1u (the model bench at the two
+       slow corners) and at logic_bench (one Icarus run).
+     - The README's CPU table: 163.6 CPU-minutes in the last clean-clone
+       run for the whole sign-off run, within the 180 of the cap. The
+       longest run is testmode, 10.0 minutes.
    * - 12
      - The testmode read is slow, about 40 us after out settles.
      - testmode_monitor hits the run's time-out

@@ -5,7 +5,8 @@
 """Datasheet curves from one sign-off run of signoff/boost.toml.
 
 The load line and the start-up into 1 uF are drawn from the model bench's
-V_NL and Req at every corner, so a run without that bench leaves them out.
+V_NL, Req and low-out gains at every corner, so a run without that bench
+leaves them out.
 """
 
 import argparse
@@ -87,15 +88,17 @@ def read_model(folder):
         figures = {}
         with open(path, errors="replace") as handle:
             for line in handle:
-                match = re.match(r"\s*(vnl_v|req_kohm)\s*=\s*(\S+)\s*$", line)
+                match = re.match(r"\s*(vnl_v|req_kohm|v_line_v|gain_[0-4]v)\s*=\s*(\S+)\s*$", line)
                 if match:
                     try:
                         figures[match[1]] = float(match[2])
                     except ValueError:
                         raise PlotError(f"{path}: {match[1]} = {match[2]!r} is not a number")
-        if set(figures) != {"vnl_v", "req_kohm"} or not all(value > 0 for value in figures.values()):
-            raise PlotError(f"{path}: needs positive vnl_v and req_kohm, found {figures}")
-        found[corner] = (figures["vnl_v"], 1e3 * figures["req_kohm"])
+        wanted = {"vnl_v", "req_kohm", "v_line_v"} | {f"gain_{volts}v" for volts in range(5)}
+        if set(figures) != wanted or not all(value > 0 for value in figures.values()):
+            raise PlotError(f"{path}: needs positive {', '.join(sorted(wanted))}, found {figures}")
+        gains = [figures[f"gain_{volts}v"] for volts in range(5)]
+        found[corner] = (figures["vnl_v"], 1e3 * figures["req_kohm"], figures["v_line_v"], gains)
     return found
 
 
@@ -103,7 +106,7 @@ def read_model(folder):
 # plots
 #----------------------------------------------------------------------
 def caption(figure, run, source):
-    figure.text(0.01, 0.01, f"{source}. Run: {run}. Drawn by plot_datasheet.py.", fontsize=7, color="0.3")
+    figure.text(0.01, 0.01, f"{source}.\nRun: {run}. Drawn by plot_datasheet.py.", fontsize=7, color="0.3")
 
 
 def plot_corners(rows, run, path):
@@ -133,7 +136,7 @@ def plot_corners(rows, run, path):
         axis.set_xticklabels([corner.replace("_", "\n", 1) for corner in CORNERS], fontsize=7)
         axis.tick_params(axis="y", labelsize=8)
         axis.grid(alpha=0.3)
-    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    figure.tight_layout(rect=(0, 0.09, 1, 1))
     caption(figure, run, "Extracted pump module, other blocks from their schematics; limits dashed")
     figure.savefig(path)
     plt.close(figure)
@@ -145,11 +148,23 @@ def line_voltage(vnl, req, load):
     return (vnl - load * share) * DIVIDER_OHM / (DIVIDER_OHM + share)
 
 
+def finish(figure, axis, xlabel, title, run, source, path):
+    axis.set_xlabel(xlabel, fontsize=9)
+    axis.set_ylabel("out (V)", fontsize=9)
+    axis.set_title(title, fontsize=8)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    figure.tight_layout(rect=(0, 0.09, 1, 1))
+    caption(figure, run, source)
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def plot_load_line(rows, model, run, path):
     figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
     loads = [k * 1e-6 for k in range(0, 121)]
     for index, corner in enumerate(CORNERS):
-        vnl, req = model[corner]
+        vnl, req = model[corner][:2]
         axis.plot([1e6 * load for load in loads], [line_voltage(vnl, req, load) for load in loads],
                   color=f"C{index}", label=corner, linewidth=1)
         for value in rows.get("vout_20u", {}).get(corner, []):
@@ -157,42 +172,47 @@ def plot_load_line(rows, model, run, path):
         for value in rows.get("load_4v4", {}).get(corner, []):
             axis.plot(value, LOAD_HELD, "s", color=f"C{index}")
     axis.axhline(LOAD_HELD, color="0.5", linewidth=0.6, linestyle=":")
-    axis.set_xlabel("Load (uA)", fontsize=9)
-    axis.set_ylabel("out (V)", fontsize=9)
-    axis.set_title("Forced-on load line, with the regulated output at 20 uA (o) and the load at 4.4 V (s)", fontsize=8)
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    figure.tight_layout(rect=(0, 0.06, 1, 1))
-    caption(figure, run, "Lines: model equation with the model bench's V_NL and Req; points: transistor benches")
-    figure.savefig(path)
-    plt.close(figure)
+    finish(figure, axis, "Load (uA)",
+           "Forced-on load line, with the regulated output at 20 uA (o) and the load at 4.4 V (s)",
+           run, "Lines: model equation with the model bench's V_NL and Req; points: transistor benches", path)
+
+
+def low_gain(volts, v_line, gains):
+    """The model's gain on the load line below its fitted range, as boost_model.sv applies it."""
+    points = list(zip([0.0, 1.0, 2.0, 3.0, 4.0, v_line], gains + [1.0]))
+    if volts >= v_line:
+        return 1.0
+    if volts <= 0.0:
+        return gains[0]
+    for (v_low, g_low), (v_high, g_high) in zip(points, points[1:]):
+        if volts < v_high:
+            return g_low + (g_high - g_low) * (volts - v_low) / (v_high - v_low)
+    return 1.0
+
+
+def startup_curve(vnl, req, v_line, gains, step=1e-6, limit=200e-3):
+    """Output into 1 uF from 0 V with no load: the model's equation, four modules and the divider."""
+    times, volts = [0.0], [0.0]
+    while volts[-1] < SETTING and times[-1] < limit:
+        v = volts[-1]
+        current = MODULES * low_gain(v, v_line, gains) * max(0.0, vnl - v) / req - v / DIVIDER_OHM
+        times.append(times[-1] + step)
+        volts.append(min(SETTING, v + current * step / CAP_1U))
+    if volts[-1] < SETTING:
+        raise PlotError(f"the model's output stops at {volts[-1]:.3f} V, below the {SETTING} V setting")
+    return times, volts
 
 
 def plot_startup(rows, model, run, path):
     figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
     for index, corner in enumerate(CORNERS):
-        vnl, req = model[corner]
-        share = req / MODULES
-        final = line_voltage(vnl, req, 0.0)
-        tau = CAP_1U * share * DIVIDER_OHM / (share + DIVIDER_OHM)
-        if final <= SETTING:
-            raise PlotError(f"at {corner} the model's no-load output of {final:.3f} V never reaches {SETTING} V")
-        reach = -tau * math.log(1 - SETTING / final)
-        times = [reach * k / 200 for k in range(0, 241)]
-        volts = [min(SETTING, final * (1 - math.exp(-t / tau))) for t in times]
+        times, volts = startup_curve(*model[corner])
         axis.plot([1e3 * t for t in times], volts, color=f"C{index}", label=corner, linewidth=1)
         for value in rows.get("startup_1u", {}).get(corner, []):
             axis.plot(value, 0.9 * SETTING, "o", color=f"C{index}")
     axis.axhline(0.9 * SETTING, color="0.5", linewidth=0.6, linestyle=":")
-    axis.set_xlabel("Time (ms)", fontsize=9)
-    axis.set_ylabel("out (V)", fontsize=9)
-    axis.set_title("Start-up into 1 uF with no load, with the model bench's t90 (o)", fontsize=8)
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    figure.tight_layout(rect=(0, 0.06, 1, 1))
-    caption(figure, run, "Model equation with the model bench's V_NL and Req")
-    figure.savefig(path)
-    plt.close(figure)
+    finish(figure, axis, "Time (ms)", "Start-up into 1 uF with no load, with the model bench's t90 (o)",
+           run, "Model equation with the model bench's V_NL, Req and low-out gains", path)
 
 
 #----------------------------------------------------------------------
