@@ -148,9 +148,10 @@ ngspice run has one thread and at most eight run at once, so it stands for
 the run's CPU time. The whole `.ci/run` took 163.6 CPU-minutes (User time
 of `/usr/bin/time -v`, clean clone of revision 80d33a1, empty HOME) and
 32.6 minutes on 8 cores, within the 180 that a 2-core CI machine allows.
-The same benches of the core took 104.0 CPU-minutes in the run before,
-with the host less loaded, and their runs about a fifth longer here. No
-run took more than 10.0 minutes (testmode, 602 s).
+The core's benches took 104.0 CPU-minutes in the clean-clone run of
+revision fce169e, and their runs took about a quarter longer in this one,
+which ran the model, testmode and flow work beside them. No run took more
+than 10.0 minutes (testmode, 602 s).
 
 The regulate deck keeps ngspice's default trtol of 7, which ngspice would
 otherwise cut to 1 for the whole circuit because the deck's burst counter
