@@ -1,6 +1,7 @@
 * forced.sp  load at 4.4 V with the loop forced on
 *----------------------------------------------------------------------
 .include $ROOT/benches/core_harness.inc
+.include $ROOT/benches/stress_saves.inc
 .include $ROOT/benches/warm_start.inc
 .param force_lvl = 1
 .param vout0     = 4.4
@@ -15,6 +16,8 @@ cload out 0 200p
 .control
 save v(out) i(vhold)
 run
+set filetype = ascii
+write stress.raw
 
 * eight whole module periods of 500 ns, after two from the warm start
 meas tran iavg avg i(vhold) from=1u to=5u

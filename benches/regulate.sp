@@ -1,6 +1,7 @@
 * regulate.sp  regulated output, ripple and efficiency at 20 uA
 *----------------------------------------------------------------------
 .include $ROOT/benches/core_harness.inc
+.include $ROOT/benches/stress_saves.inc
 .include $ROOT/benches/warm_start.inc
 
 * The run starts in a pause, out 5 mV above the setting and the comparator
@@ -18,35 +19,42 @@
 cload out 0 2n
 iload out 0 {iload}
 
-* setting, temperature, xhigh_po sheet resistance and load
+* setting, temperature, xhigh_po sheet resistance, load and cycles
 bset   nset   0 v = {3.8 + 0.1*code}
 btemp  ntemp  0 v = temper
 bsheet nsheet 0 v = {sw_sky130_fd_pr__res_xhigh_po_rs}
 bload  nload  0 v = {iload}
+bcycle ncycle 0 v = {cycles}
 
 *----------------------------------------------------------------------
 * burst counter
 *----------------------------------------------------------------------
 * Toggle flops count the rises of pump_on, and the run stops 0.6 us after
 * the third burst start of the loop, so that it holds that burst's trough;
-* meas/bursts.py measures the two whole cycles between the last three. A
-* burst still on at 400 ns is an opening one, and the run counts one rise
-* more. ngspice's resume after a stop upsets clkgen's flops, so the run
-* stops once.
+* meas/bursts.py measures the two whole cycles between the last three.
+* The other codes need only the mean of codes_tt, so their runs stop on
+* the second burst start and give one whole cycle. A burst still on at
+* 400 ns is an opening one, and the run counts one rise more. ngspice's
+* resume after a stop upsets clkgen's flops, so the run stops once.
+.param cycles = {min(1 + floor(code/7), 2)}
 vone   none   0 1
 vprobe nprobe 0 pwl(0 0 399n 0 400n 1)
 aone   [none]           [one]   counter_in
+atwo   [ncycle]         [two]   counter_cycles
 aprobe [nprobe]         [probe] counter_in
 apump  [xcore.pump_on]  [pump]  counter_pump
 aopen  pump probe null null opened opened_b counter_flop
 abit0  one pump   null null bit0 bit0_b counter_bit
 abit1  one bit0_b null null bit1 bit1_b counter_bit
 abit2  one bit1_b null null bit2 bit2_b counter_bit
-athree [bit0 bit1 opened_b] three counter_and
-afour  [bit2 opened]          four  counter_and
-adone  [three four]           done  counter_or
+athree [bit0 bit1 opened_b two]      three  counter_and
+afour  [bit2 opened two]             four   counter_and
+asecond [bit0_b bit1 opened_b ~two] second counter_and
+athird [bit0 bit1 opened ~two]       third  counter_and
+adone  [three four second third]     done   counter_or
 aout   [done] [ndone] counter_out
 .model counter_in   adc_bridge(in_low = 0.3 in_high = 0.7)
+.model counter_cycles adc_bridge(in_low = 1.3 in_high = 1.7)
 .model counter_pump adc_bridge(in_low = {0.1*vdd} in_high = {0.9*vdd})
 .model counter_flop d_dff(ic = 0)
 .model counter_bit  d_tff(ic = 0)
@@ -66,12 +74,14 @@ aout   [done] [ndone] counter_out
 
 .control
 save v(out) v(xcore.pump_on) v(vdd) i(vsup) @r.xcore.xdiv.xrt1.rend1[i]
-+ v(nset) v(ntemp) v(nsheet) v(nload) v(ndone)
++ v(nset) v(ntemp) v(nsheet) v(nload) v(ncycle) v(ndone)
 set xtrtol = 7
 stop when v(ndone) > 0.5
 run
+set filetype = ascii
+write stress.raw
 wrdata regulate.wave v(out) v(xcore.pump_on) v(vdd) i(vsup)
-+ @r.xcore.xdiv.xrt1.rend1[i] v(nset) v(ntemp) v(nsheet) v(nload)
++ @r.xcore.xdiv.xrt1.rend1[i] v(nset) v(ntemp) v(nsheet) v(nload) v(ncycle)
 wrdata start.wave v(out) v(nstack) v(xcore.xpm0.t3_a) v(nstack) v(xcore.xpm1.t2_a) v(nmiddle)
 + v(xcore.xpm2.t1_a) v(ncharge) v(xcore.xpm3.t3_b) v(nstack) v(xcore.ck0) v(nzero) v(xcore.ck2) v(ncharge)
 .endc

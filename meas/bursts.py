@@ -219,29 +219,32 @@ def slope(time, values, start, stop):
 #----------------------------------------------------------------------
 # steady cycles
 #----------------------------------------------------------------------
-def steady_cycles(time, out, runs):
-    """Checks that the two whole cycles of runs hold no start; returns the packet in V.
+def steady_cycles(time, out, runs, cycles=2):
+    """Checks that the whole cycles of runs hold no start; returns the packet in V.
 
     The packet is the output step of one transfer instant: the charge that
     the pumps deliver in a cycle, seen as the pause slope times the cycle,
     over the transfer instants of the burst. The trough of the burst after
-    the window counts too, when the run holds 0.5 us of it.
+    the window counts too, when the run holds 0.5 us of it, and a run with
+    no later trough to compare fails.
     """
-    if len(runs) < 3:
-        raise MeasureError(f"{len(runs)} burst starts, fewer than two whole cycles")
+    if len(runs) < cycles + 1:
+        raise MeasureError(f"{len(runs)} burst starts, fewer than {cycles} whole cycles")
     packets = []
-    for (start, end), (following, _) in zip(runs[:2], runs[1:3]):
+    for (start, end), (following, _) in zip(runs[:cycles], runs[1:cycles + 1]):
         droop = slope(time, out, min(end + 0.5e-6, following), following)
         if droop >= 0:
             raise MeasureError(f"out does not fall in the pause before {following * 1e6:.3f} us")
         packets.append(-droop * (following - start) / (TRANSFER_RATE * (end - start)))
     packet = sum(packets) / len(packets)
 
-    troughs = [extremes(time, out, start, end)[0] for start, end in runs[:2]]
-    third, third_end = runs[2]
-    if min(third_end, time[-1]) - third >= 0.5e-6:
-        troughs.append(extremes(time, out, third, min(third_end, time[-1]))[0])
+    troughs = [extremes(time, out, start, end)[0] for start, end in runs[:cycles]]
+    last, last_end = runs[cycles]
+    if min(last_end, time[-1]) - last >= 0.5e-6:
+        troughs.append(extremes(time, out, last, min(last_end, time[-1]))[0])
     first, later = troughs[0], troughs[1:]
+    if not later:
+        raise MeasureError("no later trough to compare with the first")
     if first < min(later) - packet or first > max(later) + packet:
         raise MeasureError(f"the window still holds a start: first trough {first:.4f} V, later "
                            f"{', '.join(f'{t:.4f}' for t in later)} V, packet {packet * 1e3:.2f} mV")
@@ -269,9 +272,12 @@ def regulate_figures(time, columns):
     runs = bursts(time, columns["pump_on"], 0.5 * vdd)
     if runs and runs[0][0] == time[0]:
         runs = runs[1:]
-    runs = runs[-3:]
-    packet = steady_cycles(time, columns["out"], runs)
-    first, last = runs[0][0], runs[2][0]
+    cycles = round(columns["cycles"][-1])
+    if cycles not in (1, 2):
+        raise MeasureError(f"the run asks for {columns['cycles'][-1]:g} whole cycles, 1 or 2")
+    runs = runs[-(cycles + 1):]
+    packet = steady_cycles(time, columns["out"], runs, cycles)
+    first, last = runs[0][0], runs[cycles][0]
 
     vmean = mean(time, columns["out"], first, last)
     vmin, vmax = extremes(time, columns["out"], first, last)
@@ -356,7 +362,7 @@ def idle_figures(time, columns):
 #----------------------------------------------------------------------
 # command line
 #----------------------------------------------------------------------
-REGULATE = ["out", "pump_on", "vdd", "isup", "istring", "vset", "temperature", "sheet", "iload"]
+REGULATE = ["out", "pump_on", "vdd", "isup", "istring", "vset", "temperature", "sheet", "iload", "cycles"]
 IDLE = ["out", "pump_on", "vdd", "isup"]
 
 

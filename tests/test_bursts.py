@@ -18,7 +18,7 @@ SLOPE = -10e3
 
 
 def regulated(starts=(1e-6, 5e-6, 9e-6), troughs=(4.48, 4.48, 4.48), stop=None, rise=10e-9,
-              temperature=25.0, sheet=2000.0):
+              temperature=25.0, sheet=2000.0, cycles=2):
     """Bursts of ON at each start; out rises from the cycle's trough and falls at SLOPE in the pause."""
     stop = stop if stop is not None else starts[-1] + 0.8e-6
     peaks = [troughs[k + 1] - SLOPE * (starts[k + 1] - starts[k] - ON) for k in range(len(starts) - 1)]
@@ -52,6 +52,7 @@ def regulated(starts=(1e-6, 5e-6, 9e-6), troughs=(4.48, 4.48, 4.48), stop=None, 
         columns["temperature"].append(temperature)
         columns["sheet"].append(sheet)
         columns["iload"].append(20e-6)
+        columns["cycles"].append(cycles)
     return time, columns
 
 
@@ -180,7 +181,46 @@ def test_window_is_the_last_two_cycles():
 
 def test_window_needs_two_whole_cycles():
     time, columns = regulated(starts=(1e-6, 5e-6), troughs=(4.48, 4.48))
-    with pytest.raises(bursts.MeasureError, match="two whole cycles"):
+    with pytest.raises(bursts.MeasureError, match="fewer than 2 whole cycles"):
+        bursts.regulate_figures(time, columns)
+
+
+#----------------------------------------------------------------------
+# one whole cycle, for the codes other than the 4.5 V code
+#----------------------------------------------------------------------
+def test_one_cycle_known_answer():
+    time, columns = regulated(starts=(1e-6, 5e-6), troughs=(4.48, 4.48), cycles=1)
+    figures = bursts.regulate_figures(time, columns)
+    assert figures["window_us"] == pytest.approx(4.0, abs=0.02)
+    assert figures["vout_v"] == pytest.approx(4.495, abs=1e-4)
+    assert figures["packet_mv"] == pytest.approx(5.0, rel=0.02)
+
+
+@pytest.mark.parametrize("first", [4.47, 4.49])
+def test_one_cycle_with_a_start_fails(first):
+    time, columns = regulated(starts=(1e-6, 5e-6), troughs=(first, 4.48), cycles=1)
+    with pytest.raises(bursts.MeasureError, match="start"):
+        bursts.regulate_figures(time, columns)
+
+
+def test_one_cycle_takes_the_last_cycle():
+    # three starts in a one-cycle run: the last whole cycle is measured
+    time, columns = regulated(troughs=(4.46, 4.48, 4.48), cycles=1)
+    figures = bursts.regulate_figures(time, columns)
+    assert figures["window_us"] == pytest.approx(4.0, abs=0.02)
+
+
+def test_one_cycle_needs_the_following_trough():
+    # the run stops 0.3 us after the second start, too early for its trough
+    time, columns = regulated(starts=(1e-6, 5e-6), troughs=(4.48, 4.48), stop=5.3e-6, cycles=1)
+    with pytest.raises(bursts.MeasureError, match="later trough"):
+        bursts.regulate_figures(time, columns)
+
+
+@pytest.mark.parametrize("cycles", [0, 3])
+def test_cycle_count_out_of_range_fails(cycles):
+    time, columns = regulated(cycles=cycles)
+    with pytest.raises(bursts.MeasureError, match="whole cycles"):
         bursts.regulate_figures(time, columns)
 
 
