@@ -225,8 +225,8 @@ def steady_cycles(time, out, runs, cycles=2):
     The packet is the output step of one transfer instant: the charge that
     the pumps deliver in a cycle, seen as the pause slope times the cycle,
     over the transfer instants of the burst. The trough of the burst after
-    the window counts too, when the run holds 0.5 us of it, and a run with
-    no later trough to compare fails.
+    the window counts too, when the run holds 0.5 us from its start (a
+    burst can be shorter), and a run with no later trough to compare fails.
     """
     if len(runs) < cycles + 1:
         raise MeasureError(f"{len(runs)} burst starts, fewer than {cycles} whole cycles")
@@ -240,8 +240,8 @@ def steady_cycles(time, out, runs, cycles=2):
 
     troughs = [extremes(time, out, start, end)[0] for start, end in runs[:cycles]]
     last, last_end = runs[cycles]
-    if min(last_end, time[-1]) - last >= 0.5e-6:
-        troughs.append(extremes(time, out, last, min(last_end, time[-1]))[0])
+    if time[-1] - last >= 0.5e-6:
+        troughs.append(extremes(time, out, last, min(max(last_end, last + 0.5e-6), time[-1]))[0])
     first, later = troughs[0], troughs[1:]
     if not later:
         raise MeasureError("no later trough to compare with the first")

@@ -18,10 +18,10 @@ SLOPE = -10e3
 
 
 def regulated(starts=(1e-6, 5e-6, 9e-6), troughs=(4.48, 4.48, 4.48), stop=None, rise=10e-9,
-              temperature=25.0, sheet=2000.0, cycles=2):
-    """Bursts of ON at each start; out rises from the cycle's trough and falls at SLOPE in the pause."""
+              temperature=25.0, sheet=2000.0, cycles=2, on=ON):
+    """Bursts of on at each start; out rises from the cycle's trough and falls at SLOPE in the pause."""
     stop = stop if stop is not None else starts[-1] + 0.8e-6
-    peaks = [troughs[k + 1] - SLOPE * (starts[k + 1] - starts[k] - ON) for k in range(len(starts) - 1)]
+    peaks = [troughs[k + 1] - SLOPE * (starts[k + 1] - starts[k] - on) for k in range(len(starts) - 1)]
     peaks.append(troughs[-1] + 0.04)
     time, columns = [], {name: [] for name in bursts.REGULATE}
     for index in range(int(round(stop / STEP)) + 1):
@@ -30,17 +30,17 @@ def regulated(starts=(1e-6, 5e-6, 9e-6), troughs=(4.48, 4.48, 4.48), stop=None, 
         if begun:
             k = begun[-1]
             phase = t - starts[k]
-            if phase < ON:
-                out = troughs[k] + (peaks[k] - troughs[k]) * phase / ON
+            if phase < on:
+                out = troughs[k] + (peaks[k] - troughs[k]) * phase / on
             else:
-                out = peaks[k] + SLOPE * (phase - ON)
+                out = peaks[k] + SLOPE * (phase - on)
         else:
             out = troughs[0] - SLOPE * (starts[0] - t)
-        high = [start for start in starts if start <= t < start + ON]
+        high = [start for start in starts if start <= t < start + on]
         if high:
             level = VDD * min(1.0, (t - high[0]) / rise)
         else:
-            ended = [start + ON for start in starts if t >= start + ON]
+            ended = [start + on for start in starts if t >= start + on]
             level = VDD * max(0.0, 1.0 - (t - ended[-1]) / rise) if ended else 0.0
         time.append(t)
         columns["out"].append(out)
@@ -208,6 +208,20 @@ def test_one_cycle_takes_the_last_cycle():
     time, columns = regulated(troughs=(4.46, 4.48, 4.48), cycles=1)
     figures = bursts.regulate_figures(time, columns)
     assert figures["window_us"] == pytest.approx(4.0, abs=0.02)
+
+
+def test_one_cycle_with_short_bursts():
+    # bursts of 0.45 us, a run that stops 0.6 us after the second start
+    time, columns = regulated(starts=(1e-6, 5e-6), troughs=(4.48, 4.48), stop=5.6e-6, cycles=1, on=0.45e-6)
+    figures = bursts.regulate_figures(time, columns)
+    assert figures["window_us"] == pytest.approx(4.0, abs=0.02)
+
+
+def test_one_cycle_with_short_bursts_and_a_start_fails():
+    # packets of 11 mV (40 mV a cycle over 3.6 transfer instants), first trough 20 mV low
+    time, columns = regulated(starts=(1e-6, 5e-6), troughs=(4.46, 4.48), stop=5.6e-6, cycles=1, on=0.45e-6)
+    with pytest.raises(bursts.MeasureError, match="start"):
+        bursts.regulate_figures(time, columns)
 
 
 def test_one_cycle_needs_the_following_trough():
