@@ -383,6 +383,72 @@ corners.
 Efficiency and ripple against load are not drawn, because every bench of
 the sign-off runs at 20 uA alone.
 
+4.4 Absolute Maximum Ratings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every switch that sees more than 1.8 V is a g5v0d10v5 device, whose gate
+oxide is rated for 5.5 V, and the 1.8 V devices are rated for 1.95 V
+(SkyWater SKY130 PDK documentation, Device Details, operating voltages of
+the 1.8V and 5.0V/10.5V FETs). With vdd present no gate sees more than
+out - vdd, and with vdd at 0 V a gate can see out itself. The output is
+therefore limited as given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 40
+
+   * - Parameter
+     - Max
+     - Unit
+     - Condition
+   * - out - vdd
+     - 5.5
+     - V
+     - 
+   * - out with vdd at 0 V
+     - 5.5
+     - V
+     - Except for at most 4 us while the load board discharges out
+       (2 nF through 20 kOhm) as it removes the supply
+
+The exception covers a supply removed during a module read (section 5.3).
+Module reads are made at vdd = 1.45 V, where a module can reach the no-load
+voltage of the stack-up equation, 5.70 V with a = 0.009. The stress bench
+starts there with module 0 running alone, monen high and the divider at
+code 7, and lets vdd fall to 0 V in 200 ns while the load board closes a
+20 kOhm path from out. The control pins and the module clock come from
+logic on vdd and fall with it. The results are given below (stress bench,
+extracted module and schematic divider, five corners at vdd = 1.45 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 16 10 28
+
+   * - Figure
+     - Result
+     - Unit
+     - Corner of the worst
+   * - Time any oxide sees more than 5.5 V
+     - 2.13 to 3.04
+     - us
+     - tt_1v55_27c
+   * - Largest g5v0d10v5 gate voltage
+     - 5.68 to 5.76
+     - V
+     - tt_1v55_27c
+   * - Largest 1.8 V device gate voltage
+     - 1.56 to 1.61
+     - V
+     - ff_1v65_m40c
+
+The oxide that stays over 5.5 V is that of the stacked half's rectifier,
+between its gate on the other half's t3, now at 0 V, and its switched
+well, which the last stack-up leaves 0.1 to 0.25 V above out and which
+then falls with out through the load board's path. The time
+grows with the capacitor on out as RC ln(V_NL/5.5), so a load board with
+more capacitance needs a lower discharge resistance to stay within the
+rating.
+
 5. Test Mode
 ------------
 

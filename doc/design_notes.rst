@@ -573,3 +573,51 @@ start. In one run at ff_1v65_m40c with a 4.5 us core run, out fell
 vout30_err_mv read 174 mV; the same corner gave 0.8 to 17 mV in the other
 runs, with clean module clocks in a debug copy. Neither is mended yet
 (pending list).
+
+52. Stack switch drains forward-biased as a half leaves stack-up
+----------------------------------------------------------------
+
+With the pumped wells judged in the core runs, regulate at tt_1v55_27c
+(code 7, extracted module) gave a forward bias of 0.914 V on the drain of
+stk2_b in module 1 (b3_b against its well on t2_b, at 2498.8 ns), and
+0.978 V at ff_1v65_m40c. b2 against t1 (stk1) reached 0.369 V in the same
+tt run. The waveform shows the cause. When nstack_b rises, bot1p_b turns
+off while charge_b is still low, so b1_b with t1_b and b2_b with t2_b
+float in the non-overlap gap, while b3_b with t3_b stays on out through
+the rectifier. Each floating pair then supplies switching charge on its
+own bottom-plate parasitic of about 0.2 pF: the stack drivers, whose high
+rails are t1_b and t2_b, draw the charge that turns the stack switches
+off (b1_b fell from 1.55 to 0.83 V and t2_b from 3.45 to 3.07 V), and
+when charge_a falls 30 ns later the charge driver of half a, whose high
+rail is t2_b, flips and takes t2_b down to 2.52 V. b3_b stays at 3.44 V.
+The lift arises before any bottom switch turns on, so ordering bot2 and
+bot3 ahead of bot1n does not reach it. Two mends remain: a switched well
+for each stack switch (the higher of t1 and b2, and of t2 and b3, as the
+rectifier has), or a phase order in which the other half's charge driver
+flips while this half is still stacked, which would leave about 0.38 V
+from the stack drivers alone. Neither was made, because each changes the
+drawn module (pending list).
+
+53. Restart preset against its own junctions
+--------------------------------------------
+
+The restart preset (out at the lower threshold, every bucket and driver
+output at 0 V) put p+ regions up to 1.55 V above their wells at t = 0
+(restart, tt_1v55_27c): the output PMOS of each lsdrv on its discharged
+high rail, the hold device's source on vdd, and out on the rectifiers
+into the empty t3 nodes. Setting the driver outputs to vdd only moved the
+forward bias to the output PMOS. The junctions clear the preset before
+the first clock edge at 31 ns, so the restart run's stress figures are
+taken from 30 ns on, and the preset keeps the discharged state that the
+restart row was written for. From 2 ns on the tt run gave 1.03 V, all of
+it from the stack switches of note 52.
+
+54. One-cycle runs of short bursts
+----------------------------------
+
+The code runs 0 to 6 now stop 0.6 us after the second burst start. At
+codes 1, 3 and 5 (regulate, tt_1v55_27c) the bursts lasted 0.45 to
+0.49 us, and meas/bursts.py took the following trough only from a burst
+that lasted 0.5 us, so it had no trough to compare with the first and
+failed the run. The trough is now taken over 0.5 us from the burst's
+start whatever the burst's length.

@@ -19,17 +19,17 @@ against t2 (stk2) as a half leaves stack-up.
 Coverage
 --------
 core (regulate, restart, forced): modules 0 and 1, every device except the
-24 phase-generator devices between the inner nets in PHASEGEN_UNSAVED. Each
-net of those two modules is saved otherwise (benches/stress_saves.inc).
+24 phase-generator devices between the inner nets in PHASEGEN_UNSAVED.
+Every other net of those two modules is saved (benches/stress_saves.inc).
 Module 2 is module 0 with its halves swapped and its clock half a period
 later, and module 3 is module 1 likewise, so the two saved modules see
 both halves in both clock phases. In a hand run of restart at
-ff_1v65_m40c with every net of the four modules saved, modules 2 and 3
-gave the figures of modules 0 and 1 within 2 mV, while module 1's drivers
-gave 90 mV more g5v0d10v5 gate voltage than module 0's, which is why both
-are saved. The unsaved phase-generator nets are driven from vdd and load
-only 1.8 V gates of other such nets; in that run their devices reached
-1.72 V against the 1.90 V of the bottom switches.
+ff_1v65_m40c (out from 4.4 V) with every net of the four modules saved,
+modules 2 and 3 gave the figures of modules 0 and 1 within 2 mV, while
+module 1's drivers gave 90 mV more g5v0d10v5 gate voltage than module
+0's, which is why both are saved. The unsaved phase-generator nets are
+driven from vdd and load only 1.8 V gates of other such nets; in that run
+their devices reached 1.72 V against the 1.90 V of the bottom switches.
 
 collapse (stress): module xpm and the divider xdiv, every device.
 """
@@ -39,7 +39,6 @@ import os
 import sys
 
 G5_RATING = 5.5
-LV_RATING = 1.95
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODULE_FILES = ["ip/pump_module.spice", "ip/phasegen.spice", "ip/lsdrv.spice"]
