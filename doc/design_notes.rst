@@ -580,7 +580,7 @@ runs, with clean module clocks in a debug copy. Neither is mended yet
 With the pumped wells judged in the core runs, regulate at tt_1v55_27c
 (code 7, extracted module) gave a forward bias of 0.914 V on the drain of
 stk2_b in module 1 (b3_b against its well on t2_b, at 2498.8 ns), and
-0.978 V at ff_1v65_m40c. b2 against t1 (stk1) reached 0.369 V in the same
+0.977 V at ff_1v65_m40c. b2 against t1 (stk1) reached 0.369 V in the same
 tt run. The waveform shows the cause. When nstack_b rises, bot1p_b turns
 off while charge_b is still low, so b1_b with t1_b and b2_b with t2_b
 float in the non-overlap gap, while b3_b with t3_b stays on out through
@@ -591,12 +591,22 @@ off (b1_b fell from 1.55 to 0.83 V and t2_b from 3.45 to 3.07 V), and
 when charge_a falls 30 ns later the charge driver of half a, whose high
 rail is t2_b, flips and takes t2_b down to 2.52 V. b3_b stays at 3.44 V.
 The lift arises before any bottom switch turns on, so ordering bot2 and
-bot3 ahead of bot1n does not reach it. Two mends remain: a switched well
-for each stack switch (the higher of t1 and b2, and of t2 and b3, as the
-rectifier has), or a phase order in which the other half's charge driver
-flips while this half is still stacked, which would leave about 0.38 V
-from the stack drivers alone. Neither was made, because each changes the
-drawn module (pending list).
+bot3 ahead of bot1n does not reach it.
+
+One mend was tried on the schematic alone (regulate, tt_1v55_27c, code 7,
+schematic module, against the same deck on the unchanged schematic): each
+stack switch got a switched well at the higher of its two terminals, two
+1 um g5v0d10v5 PMOS as the rectifier has. b2 against the well of stk1
+fell from 0.761 to 0.215 V and b3 against the well of stk2 from 0.880 to
+0.213 V, the stack gates saw at most 3.44 V against the new wells, and
+the output and efficiency moved by less than 0.4 mV and 0.4 points. It
+does not close the row, because the same sagging rails are the wells of
+the lsdrv latch, hold and output PMOS: in regulate at ff_1v65_m40c
+(extracted) the latch drains stood 0.685 V above their high rail and the
+hold sources 0.435 V above their outputs, behind the 0.977 V of stk2.
+The row needs rails that do not sag in the gap, or switched wells on the
+drivers too, and either changes the drawn module, so the rows stay open
+with their figures (pending list).
 
 53. Restart preset against its own junctions
 --------------------------------------------
@@ -609,8 +619,9 @@ into the empty t3 nodes. Setting the driver outputs to vdd only moved the
 forward bias to the output PMOS. The junctions clear the preset before
 the first clock edge at 31 ns, so the restart run's stress figures are
 taken from 30 ns on, and the preset keeps the discharged state that the
-restart row was written for. From 2 ns on the tt run gave 1.03 V, all of
-it from the stack switches of note 52.
+restart row was written for. From 30 ns on the restart runs give 0.83 to
+1.03 V over the five corners, from the stack switches of note 52
+(stk2_a of module 0 at ff_1v65_105c).
 
 54. One-cycle runs of short bursts
 ----------------------------------
