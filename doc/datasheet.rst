@@ -411,6 +411,12 @@ therefore limited as given below.
      - Except for at most 4 us while the load board discharges out
        (2 nF through 20 kOhm) as it removes the supply
 
+In operation the devices stay within their ratings. Over the regulate,
+restart and forced runs of the five corners (extracted module) the largest
+gate voltage of a g5v0d10v5 device was 4.11 to 4.70 V and that of a 1.8 V
+device 1.54 to 1.83 V, the latter in a restart from the lower threshold at
+ff_1v65_m40c.
+
 The exception covers a supply removed during a module read (section 5.3).
 Module reads are made at vdd = 1.45 V, where a module can reach the no-load
 voltage of the stack-up equation, 5.70 V with a = 0.009. The stress bench
