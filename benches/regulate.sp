@@ -37,30 +37,30 @@ bcycle ncycle 0 v = {cycles}
 * 400 ns is an opening one, and the run counts one rise more. ngspice's
 * resume after a stop upsets clkgen's flops, so the run stops once.
 .param cycles = {min(1 + floor(code/7), 2)}
-vone   none   0 1
-vprobe nprobe 0 pwl(0 0 399n 0 400n 1)
-aone   [none]           [one]   counter_in
-atwo   [ncycle]         [two]   counter_cycles
-aprobe [nprobe]         [probe] counter_in
-apump  [xcore.pump_on]  [pump]  counter_pump
-aopen  pump probe null null opened opened_b counter_flop
-abit0  one pump   null null bit0 bit0_b counter_bit
-abit1  one bit0_b null null bit1 bit1_b counter_bit
-abit2  one bit1_b null null bit2 bit2_b counter_bit
-athree [bit0 bit1 opened_b two]      three  counter_and
-afour  [bit2 opened two]             four   counter_and
+vone    none   0 1
+vprobe  nprobe 0 pwl(0 0 399n 0 400n 1)
+aone    [none]          [one]   counter_in
+atwo    [ncycle]        [two]   counter_cycles
+aprobe  [nprobe]        [probe] counter_in
+apump   [xcore.pump_on] [pump]  counter_pump
+aopen   pump probe null null opened opened_b counter_flop
+abit0   one pump   null null bit0 bit0_b counter_bit
+abit1   one bit0_b null null bit1 bit1_b counter_bit
+abit2   one bit1_b null null bit2 bit2_b counter_bit
+athree  [bit0 bit1 opened_b two]    three  counter_and
+afour   [bit2 opened two]           four   counter_and
 asecond [bit0_b bit1 opened_b ~two] second counter_and
-athird [bit0 bit1 opened ~two]       third  counter_and
-adone  [three four second third]     done   counter_or
-aout   [done] [ndone] counter_out
-.model counter_in   adc_bridge(in_low = 0.3 in_high = 0.7)
+athird  [bit0 bit1 opened ~two]     third  counter_and
+adone   [three four second third]   done   counter_or
+aout    [done] [ndone] counter_out
+.model counter_in     adc_bridge(in_low = 0.3 in_high = 0.7)
 .model counter_cycles adc_bridge(in_low = 1.3 in_high = 1.7)
-.model counter_pump adc_bridge(in_low = {0.1*vdd} in_high = {0.9*vdd})
-.model counter_flop d_dff(ic = 0)
-.model counter_bit  d_tff(ic = 0)
-.model counter_and  d_and
-.model counter_or   d_or(rise_delay = 600n)
-.model counter_out  dac_bridge(out_low = 0 out_high = 1)
+.model counter_pump   adc_bridge(in_low = {0.1*vdd} in_high = {0.9*vdd})
+.model counter_flop   d_dff(ic = 0)
+.model counter_bit    d_tff(ic = 0)
+.model counter_and    d_and
+.model counter_or     d_or(rise_delay = 600n)
+.model counter_out    dac_bridge(out_low = 0 out_high = 1)
 
 * tstop only bounds a run that never reaches its third burst
 .tran 5n 40u
