@@ -604,9 +604,29 @@ does not close the row, because the same sagging rails are the wells of
 the lsdrv latch, hold and output PMOS: in regulate at ff_1v65_m40c
 (extracted) the latch drains stood 0.685 V above their high rail and the
 hold sources 0.435 V above their outputs, behind the 0.977 V of stk2.
-The row needs rails that do not sag in the gap, or switched wells on the
-drivers too, and either changes the drawn module, so the rows stay open
-with their figures (pending list).
+Two more attempts changed the order of the transition instead. Both were
+made on a copy of the extracted module netlist edited by hand, in a
+one-module bench that bursts into 0.5 nF and 5 uA from a pause at
+tt_1v55_27c, where the unchanged netlist gives 0.970 V (drain of stk2_a)
+and 0.73 V on the lsdrv latch nodes. The second attempt let the other
+half's charge driver flip while this half is still stacked: each charge
+phase is the AND of its delayed and undelayed NOR output, so it ends as
+soon as the phase ends, and the NOR pair takes its feedback from the gap
+stage, so the next phase still waits for the stack switches to open.
+It gave 0.820 V on stk2's drain and 0.73 to 0.79 V on the latch nodes,
+because the stack drivers alone take t2 down by 0.67 V. The third
+attempt kept bot1p on after the stack switches had opened, its gate
+driven from the charge-delay stage, 6 to 10 ns after nstack. b1 and t1
+then held (1.55 and 2.47 V), but stk1 opened before the driver of stk2
+had finished, so b2 and t2 still fell by 0.67 V: 0.791 V on stk2's
+drain and 0.80 V on the latch nodes. bot1p's late release also met
+bot1n's turn-on (2.01 V on bot1p's gate). The best figure of the three
+is the switched stack wells, 0.215 V at the stack switches, with the
+lsdrv wells left at 0.685 V. The rows need a sequence in which the stack
+switches open from the top down while b1 is still driven, the other
+half's charge driver off before that, and lsdrv PMOS wells that follow
+their rail, in the schematic and the drawn module together. They stay
+open with their figures (pending list).
 
 53. Restart preset against its own junctions
 --------------------------------------------
