@@ -1,6 +1,26 @@
 *----------------------------------------------------------------------
 * boost_top.spice  boost core with its test-mode logic
 *----------------------------------------------------------------------
+
+*----------------------------------------------------------------------
+* rst_n pull-down
+*----------------------------------------------------------------------
+* 55 MOhm of res_xhigh_po, 7540 um at w = 0.35 um. A driven-high rst_n
+* draws at most 44 nA (low sheet, 1.65 V, 105 C, with the kit's tc that
+* ngspice drops put back), and at ss, 1.45 V, -40 C the string still
+* holds an open pin at 0.37 V against 5 nA of leakage. An NMOS stack
+* with its gates on vdd needs about 400 um of gate for this current, and
+* its channel charge lifted an open pin to 0.64 V after the supply ramp.
+.subckt rst_pulldown rst_n vss
+xrpd1 rst_n npd1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1885
+xrpd2 npd1  npd2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1885
+xrpd3 npd2  npd3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1885
+xrpd4 npd3  vss  vss sky130_fd_pr__res_xhigh_po w=0.35 l=1885
+.ends rst_pulldown
+
+*----------------------------------------------------------------------
+* top level
+*----------------------------------------------------------------------
 .subckt boost_top vdd vss clk vref sel0 sel1 sel2 rst_n tm_clk tm_en tm_sdi
 + mon out
 
@@ -23,6 +43,9 @@ xin_clk   tm_clk   vss vss vdd vdd tm_clk_b  sky130_fd_sc_hd__buf_1
 xin_rst   rst_n    vss vss vdd vdd rst_n_b   sky130_fd_sc_hd__buf_1
 xin_en    tm_en    vss vss vdd vdd tm_en_b   sky130_fd_sc_hd__buf_1
 xin_sdi   tm_sdi   vss vss vdd vdd tm_sdi_b  sky130_fd_sc_hd__buf_1
+
+* An open rst_n holds ctrl in reset.
+xpd_rst   rst_n    vss rst_pulldown
 
 actrl_in  [tm_clk_b rst_n_b tm_en_b tm_sdi_b] [d_tm_clk d_rst_n d_tm_en d_tm_sdi] ctrl_in
 actrl     [d_tm_clk d_rst_n d_tm_en d_tm_sdi]
