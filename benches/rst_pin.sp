@@ -1,11 +1,11 @@
 * rst_pin.sp  rst_n pull-down, buffer and pin load at power-up
 *----------------------------------------------------------------------
-.include $ROOT/ip/boost_top.spice
+.include $ROOT/ip/rst_pulldown.spice
 
 .param tramp    = 1u
 .param tdrive   = 4u
-.param trelease = 10u
-.param tstop    = 60u
+.param trelease = 24u
+.param tstop    = 74u
 
 * pin load of the datasheet: routing capacitance and leakage of an open pin
 .param cvss  = 200f

@@ -154,6 +154,12 @@ def normal_from(time, columns, ramp_end):
 
 
 def pin_figures(time, columns, table):
+    """Levels as shares of the threshold, and the pull-down current.
+
+    ngspice drops the pull-down's temperature coefficient, so the steady
+    level and the current take the kit's tc back where it makes them
+    worse: the resistance rises in the cold and falls in the heat.
+    """
     vdd = columns["vdd"]
     ramp_end = columns["tramp"][-1]
     drive, release = columns["tdrive"][-1], columns["trelease"][-1]
@@ -179,9 +185,9 @@ def pin_figures(time, columns, table):
 
     figures = {
         "ramp_level_pct": 100 * ramp,
-        "leak_level_pct": 100 * leak * factor / final,
+        "leak_level_pct": 100 * leak * max(1.0, factor) / final,
         "release_level_pct": 100 * held / final,
-        "pulldown_na": 1e9 * current / factor,
+        "pulldown_na": 1e9 * current / min(1.0, factor),
         "driven_drop_mv": 1e3 * (vdd[-1] - driven),
         "drive_vdd_v": drive_vdd,
         "threshold_v": final,

@@ -153,13 +153,18 @@ def test_pin_figures_known_answers():
     assert figures["release_us"] == pytest.approx(50 * (VDD - threshold) / (VDD - 0.1), rel=1e-3)
 
 
-def test_pin_figures_put_the_resistor_tc_back():
+def test_pin_figures_put_the_resistor_tc_back_where_it_hurts():
     cold = xhigh_tc_factor(-40.0, 2300.0)
-    assert cold > 1.1
+    hot = xhigh_tc_factor(105.0, 1700.0)
+    assert cold > 1.1 and hot < 0.9
     time, columns = pin_run(temperature=-40.0, sheet=2300.0)
     figures = rst_pin.pin_figures(time, columns, TABLE)
-    assert figures["pulldown_na"] == pytest.approx(30.0 / cold, rel=1e-6)
+    assert figures["pulldown_na"] == pytest.approx(30.0, rel=1e-6)
     assert figures["leak_level_pct"] == pytest.approx(100 * 0.2 * cold / (0.45 * VDD), rel=1e-6)
+    time, columns = pin_run(temperature=105.0, sheet=1700.0)
+    figures = rst_pin.pin_figures(time, columns, TABLE)
+    assert figures["pulldown_na"] == pytest.approx(30.0 / hot, rel=1e-6)
+    assert figures["leak_level_pct"] == pytest.approx(100 * 0.2 / (0.45 * VDD), rel=1e-6)
 
 
 def test_a_pin_left_high_fails_its_release_level():
