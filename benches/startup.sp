@@ -71,9 +71,12 @@ cmon  mon 0 10p
 vrep_tie nrep_in xrep.a_27_47# 0
 xrep nrep_in 0 0 vdd vdd nrep_out sky130_fd_sc_hd__buf_1
 
-* setting, 90% of it, half the supply, ramp time
-bset  nset  0 v = {3.8 + 0.1*code}
-bv90  nv90  0 v = {0.9*(3.8 + 0.1*code)}
+* 90% of the setting, the level at which out counts as at its setting,
+* half the supply, ramp time. The loop regulates within its comparator's
+* offset of the setting, so out may never pass the setting itself (4.484 V
+* at ff_1v65_105c); 1% covers that offset.
+bv90   nv90   0 v = {0.9*(3.8 + 0.1*code)}
+breach nreach 0 v = {0.99*(3.8 + 0.1*code)}
 bhalf nhalf 0 v = {0.5*vdd}
 bramp nramp 0 v = {tramp}
 
@@ -81,10 +84,11 @@ bramp nramp 0 v = {tramp}
 .tran 5n 20u uic
 
 .control
-* The first stop is debug number 1, so it can be deleted once out has
-* reached its setting.
-stop when v(out) > v(nset)
-save v(out) v(nv90) v(nset) v(nhalf) v(vdd) v(rst_n) v(xtop.rst_n_b) v(xtop.xcore.pump_on)
+* The run ends when the loop first stops the pumps with out at its
+* setting. The first stop is debug number 1, so it can be deleted once
+* out is there.
+stop when v(out) > v(nreach)
+save v(out) v(nv90) v(nreach) v(nhalf) v(vdd) v(rst_n) v(xtop.rst_n_b) v(xtop.xcore.pump_on)
 + v(xtop.force) v(xtop.en0) v(xtop.en1) v(xtop.en2) v(xtop.en3) v(xtop.monen) v(xtop.bleed)
 + v(nramp) v(nrep_in)
 
@@ -101,6 +105,6 @@ let t90_us = 1e6*t90
 echo "t90_us = $&t90_us"
 wrdata startup.wave v(vdd) v(rst_n) v(xtop.rst_n_b)
 + v(xtop.force) v(xtop.en0) v(xtop.en1) v(xtop.en2) v(xtop.en3) v(xtop.monen) v(xtop.bleed)
-+ v(out) v(nset) v(xtop.xcore.pump_on) v(nrep_in) v(nramp)
++ v(out) v(nreach) v(xtop.xcore.pump_on) v(nrep_in) v(nramp)
 .endc
 .end

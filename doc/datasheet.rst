@@ -60,7 +60,10 @@ The pins of the IP are listed below in the order of its netlist port list.
      - Output setting, code = 4 sel2 + 2 sel1 + sel0
    * - rst_n
      - Input
-     - Test-mode reset, active low, gives normal operation
+     - Test-mode reset, active low, gives normal operation. Pulled down
+       inside the IP (at most 50 nA), so an open pin gives normal
+       operation. Low or open until vdd is in range, never tied high
+       (section 6.4)
    * - tm_clk
      - Input
      - Test clock, about 10 MHz

@@ -573,3 +573,79 @@ start. In one run at ff_1v65_m40c with a 4.5 us core run, out fell
 vout30_err_mv read 174 mV; the same corner gave 0.8 to 17 mV in the other
 runs, with clean module clocks in a debug copy. Neither is mended yet
 (pending list).
+
+52. NMOS stack as the rst_n pull-down
+-------------------------------------
+
+The first pull-down was 20 nfet_g5v0d10v5 of 0.42 um by 20 um in series
+with their gates on vdd, which draws 40 nA at ff_1v65_m40c and 13 nA at
+ss_1v45_105c with rst_n at vdd (DC sweep of the stack alone). With the
+open pin's 200 fF to vss and 50 fF to vdd and 5 nA of leakage, the pin
+rose to 0.46 V by the end of a 1 us ramp and to 0.64 V 4 us later, 83% of
+the buffer's 0.78 V threshold (pin deck, ff_1v65_105c). The 400 um of
+gate forms its channel while vdd rises, and the electrons near the pin
+end come from the pin, while the stack's 50 MOhm drains that charge over
+tens of microseconds. A res_xhigh_po string of 55 MOhm (ip/rst_pulldown.spice)
+has no channel, and its own capacitance goes to vss, so the same pin
+stays at 0.27 V.
+
+53. The buffer does not drive its output early in the ramp
+----------------------------------------------------------
+
+While vdd is low the buffer on rst_n cannot pull its first stage up,
+because its hvt PMOS has almost no current. Its output then rides at about
+0.58 vdd, the split of its drain capacitances, above its own threshold,
+until vdd reaches 0.73 V at tt_1v55_27c and 1.03 V at ss_1v45_m40c, and
+only then falls to 0 (rst_pin and startup). Judged from t = 0 that output
+would fail every corner whatever the pin does. The output is judged from
+the moment the buffer drives it below a tenth of its threshold, at the
+latest the end of the ramp, and the pin itself at every instant. ctrl's
+own flops have no state below that supply either.
+
+54. A threshold sweep used up the co-simulated logic
+----------------------------------------------------
+
+The startup deck first took the buffer's threshold from a DC sweep before
+its transient. The sweep ran ctrl's Icarus model, which then refused the
+transient ("This VVP simulation has already run and can not be reused")
+with warnings that void the run, and the stop on out read its level from
+the sweep's plot as 0 V, so the run stopped at once (startup,
+tt_1v55_27c). The startup deck now takes the threshold from a spare
+buffer whose input is tied to its first stage's output all through the
+transient; the rst_pin deck, which holds no logic, keeps the DC sweep.
+
+55. The loop stops short of the setting
+---------------------------------------
+
+The startup run was first meant to end at pump_on's first fall after out
+passed 4.5 V. At ff_1v65_105c the loop stopped the pumps at 6.19 us with
+out at 4.484 V, its regulated level at that corner, and out sat there for
+4.3 us until the next burst lifted it past 4.5 V at 10.8 us (startup).
+During the rise the comparator also stops the pumps early, because the
+speed-up capacitor carries out's rise to the tap ahead of the string: at
+ss_1v45_m40c the pumps paused at 3.59, 4.04, 4.27 and 4.43 V. The run now
+ends at the first instant at which pump_on is low with out within 1% of
+its setting, which is past every early pause and within the comparator's
+offset.
+
+56. The bias bench passed a reference that never starts
+-------------------------------------------------------
+
+With the start-up injector xms1 left out, the reference stays at 1.5 to
+3.9 pA at every corner, yet the old bench printed settle_us = 1.045 us at
+ff_1v65_105c and passed bias_startup, because the current never left 10% of
+its own final average (bias, patched copy). At tt_1v55_27c the same fault
+failed only by the noise on a zero current (14.9 us). The bench now counts
+a current outside the designed band of 100 to 400 nA as unsettled, so
+that fault reads 20 us at every corner, and bias_current holds the final
+current to the band.
+
+57. Pull-down current taken while the string still charged
+----------------------------------------------------------
+
+With the driver holding rst_n high for 6 us, the current taken in its last
+2 us was 20 nA at tt_1v55_27c even on the patched copy whose string ends
+open, because the string's own 235 fF to vss charges through its
+55 MOhm (rst_pin, patched copy). The driver now holds the pin for 20 us; the same
+copy then reads 0.9 to 2.3 nA, and the intact string 28.0 nA at
+tt_1v55_27c against 29.3 nA before.

@@ -16,7 +16,9 @@ its drains until the buffer takes hold (near 1 V at ss, -40 C). ctrl's
 flops have no state there either. The output is therefore judged from
 the first instant at which it lies below a tenth of the threshold (the
 buffer drives it low), and no later than the end of the ramp. The pin
-itself is judged at every instant.
+itself is judged at every instant. ctrl's outputs pass the same kind of
+buffer, so they must reach normal mode by the end of the ramp and hold it
+to the end of the run.
 """
 
 import os
@@ -28,7 +30,7 @@ from bursts import MeasureError, mean, read_wave, sample, xhigh_tc_factor  # noq
 PIN = ["vdd", "open", "open_out", "held", "held_out", "idrive",
        "temperature", "sheet", "tramp", "tdrive", "trelease"]
 STARTUP = ["vdd", "rst_n", "rst_out", "force", "en0", "en1", "en2", "en3", "monen", "bleed",
-           "out", "setting", "pump_on", "threshold", "tramp"]
+           "out", "reach", "pump_on", "threshold", "tramp"]
 CONTROLS = ["force", "en0", "en1", "en2", "en3", "monen", "bleed"]
 
 # normal mode, in the order of CONTROLS
@@ -128,31 +130,35 @@ def steady_level(time, values, scale):
     return end
 
 
-def mode_faults(time, columns, start):
-    """ctrl outputs that leave normal mode at any instant from start on."""
-    wrong = set()
+def wrong_outputs(columns, index):
+    """ctrl outputs out of their normal-mode level at sample index, against half the supply."""
+    half = 0.5 * columns["vdd"][index]
+    return {name for name, level in zip(CONTROLS, NORMAL) if int(columns[name][index] > half) != level}
+
+
+def normal_mode(time, columns, ramp_end):
+    """ctrl outputs that leave normal mode after the ramp, and the instant from which all hold it.
+
+    Before the buffers can drive, the outputs follow their drains' split,
+    so normal mode must hold from some instant no later than the ramp's end
+    to the end of the run.
+    """
+    last_wrong = None
+    late = set()
     for index, t in enumerate(time):
-        if t < start:
-            continue
-        half = 0.5 * columns["vdd"][index]
-        for name, level in zip(CONTROLS, NORMAL):
-            if int(columns[name][index] > half) != level:
-                wrong.add(name)
-    return wrong
+        wrong = wrong_outputs(columns, index)
+        if wrong:
+            last_wrong = index
+            if t >= ramp_end:
+                late |= wrong
+    if last_wrong is None:
+        return late, time[0]
+    return late, time[min(last_wrong + 1, len(time) - 1)]
 
 
-def normal_from(time, columns, ramp_end):
-    """First instant at which every ctrl output is in normal mode, at the latest the ramp's end."""
-    for index, t in enumerate(time):
-        if t >= ramp_end:
-            break
-        half = 0.5 * columns["vdd"][index]
-        if half > 0 and all(int(columns[name][index] > half) == level
-                            for name, level in zip(CONTROLS, NORMAL)):
-            return t
-    return ramp_end
-
-
+#----------------------------------------------------------------------
+# figures
+#----------------------------------------------------------------------
 def pin_figures(time, columns, table):
     """Levels as shares of the threshold, and the pull-down current.
 
@@ -198,8 +204,11 @@ def pin_figures(time, columns, table):
 
 
 def first_stop(time, columns):
-    """Time at which pump_on first falls after out has reached its setting, which ends the run."""
-    reached = [t for t, out, setting in zip(time, columns["out"], columns["setting"]) if out >= setting]
+    """First instant with pump_on low once out is at its setting, which ends the run.
+
+    reach is the level at which the deck counts out as at its setting.
+    """
+    reached = [t for t, out, reach in zip(time, columns["out"], columns["reach"]) if out >= reach]
     if not reached:
         raise MeasureError("out never reaches its setting")
     for t, level, vdd in zip(time, columns["pump_on"], columns["vdd"]):
@@ -218,11 +227,12 @@ def startup_figures(time, columns):
     level = max(pin_share(time, columns["rst_n"], thresholds),
                 output_share(time, columns["rst_out"], thresholds, ramp_end))
     drive_vdd = sample(time, vdd, driven_low(time, columns["rst_out"], thresholds, ramp_end))
-    wrong = mode_faults(time, columns, normal_from(time, columns, ramp_end))
+    wrong, normal = normal_mode(time, columns, ramp_end)
     return {
         "rst_level_pct": 100 * level,
         "mode_faults": len(wrong),
         "drive_vdd_v": drive_vdd,
+        "normal_vdd_v": sample(time, vdd, normal),
         "stop_us": 1e6 * stop,
     }
 

@@ -53,7 +53,7 @@ def pin_run(open_share=0.2, leak=0.2, held_end=0.1, rider=0.58, takes_hold=0.7, 
     return time, columns
 
 
-def startup_run(force=0.0, stop_after=0.0, never=False):
+def startup_run(force=0.0, stop_after=0.0, never=False, en_from=0.0, glitch=None):
     """A start-up: out rises from 1 us to its 4.5 V setting at 5 us, pump_on falls at 5.2 us."""
     end = 5.2e-6 + stop_after
     count = int(round(end / STEP)) + 1
@@ -63,9 +63,11 @@ def startup_run(force=0.0, stop_after=0.0, never=False):
         vdd = supply(t)
         out = 4.6 * max(0.0, t - 1e-6) / 4.1e-6
         pumping = t < 5.2e-6 or never
+        en = vdd if vdd >= en_from else 0.0
+        bleed = vdd if glitch and glitch[0] <= t < glitch[1] else 0.0
         row = {"vdd": vdd, "rst_n": 0.2 * vdd, "rst_out": 0.0, "force": force * vdd,
-               "en0": vdd, "en1": vdd, "en2": vdd, "en3": vdd, "monen": 0.0, "bleed": 0.0,
-               "out": out, "setting": 4.5, "pump_on": vdd if pumping else 0.0,
+               "en0": en, "en1": en, "en2": en, "en3": en, "monen": 0.0, "bleed": bleed,
+               "out": out, "reach": 4.455, "pump_on": vdd if pumping else 0.0,
                "threshold": 0.45 * vdd, "tramp": RAMP}
         for name in rst_pin.STARTUP:
             columns[name].append(row[name])
@@ -199,6 +201,23 @@ def test_startup_figures_in_normal_mode():
 def test_startup_counts_force_left_high():
     time, columns = startup_run(force=1.0)
     assert rst_pin.startup_figures(time, columns)["mode_faults"] == 1
+
+
+def test_startup_waits_for_the_buffers_within_the_ramp():
+    time, columns = startup_run(en_from=0.8)
+    figures = rst_pin.startup_figures(time, columns)
+    assert figures["mode_faults"] == 0
+    assert figures["normal_vdd_v"] == pytest.approx(0.8, abs=0.02)
+    # en still low after the ramp: four outputs out of normal mode
+    time, columns = startup_run(en_from=VDD + 1)
+    assert rst_pin.startup_figures(time, columns)["mode_faults"] == 4
+
+
+def test_startup_counts_a_glitch_after_the_ramp():
+    time, columns = startup_run(glitch=(3e-6, 3.1e-6))
+    figures = rst_pin.startup_figures(time, columns)
+    assert figures["mode_faults"] == 1
+    assert figures["normal_vdd_v"] == pytest.approx(VDD)
 
 
 def test_startup_must_end_on_the_loops_first_stop():
