@@ -68,12 +68,12 @@ brelease nrelease 0 v = {trelease}
 .tran 10n {tstop} uic
 
 .control
-save v(nrep_in) v(vdd) v(rst_open) v(rst_open_b) v(rst_held) v(rst_held_b)
+save v(nrep_in) v(vdd) v(rst_open) v(rst_open_b) v(rst_held)
 + i(vmeas) v(ntemp) v(nsheet) v(nramp) v(ndrive) v(nrelease)
 dc vrep_vdd 0.05 1.7 25m
 wrdata threshold.wave v(nrep_in)
 run
-wrdata rst_pin.wave v(vdd) v(rst_open) v(rst_open_b) v(rst_held) v(rst_held_b)
+wrdata rst_pin.wave v(vdd) v(rst_open) v(rst_open_b) v(rst_held)
 + i(vmeas) v(ntemp) v(nsheet) v(nramp) v(ndrive) v(nrelease)
 .endc
 .end

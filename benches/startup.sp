@@ -77,8 +77,8 @@ xrep nrep_in 0 0 vdd vdd nrep_out sky130_fd_sc_hd__buf_1
 * at ff_1v65_105c); 1% covers that offset.
 bv90   nv90   0 v = {0.9*(3.8 + 0.1*code)}
 breach nreach 0 v = {0.99*(3.8 + 0.1*code)}
-bhalf nhalf 0 v = {0.5*vdd}
-bramp nramp 0 v = {tramp}
+bhalf  nhalf  0 v = {0.5*vdd}
+bramp  nramp  0 v = {tramp}
 
 * Every node starts at 0 V. tstop only bounds a run that never stops.
 .tran 5n 20u uic

@@ -537,3 +537,140 @@ open and no load, out rises towards four times the supply, 6.6 V at
 1.65 V, which is more than the back-end's 5 V devices may see. The
 production test leaves the part in mode 6 and then mode 0 before the
 back-end is powered.
+
+6.4 Reset Input at Power-Up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The test logic has no power-on reset of its own, so rst_n sets its state
+when the supply comes up. A 55 MOhm res_xhigh_po string inside the IP
+pulls rst_n to vss, and an open pin holds the logic in reset, which is
+normal operation (mode 0). rst_n must be low or open until vdd is in
+range, and it must never be tied high. With rst_n high while vdd ramps,
+the registers of the test logic power up in any state, among them a
+forced mode in which out rises to a module's no-load voltage (up to
+6.2 V) and a state with every module off and the bleed on. The tester or
+the chip releases reset by driving rst_n high with a logic driver once
+vdd is in range, and the pull-down then draws at most 50 nA from it.
+
+During a 1 us supply ramp the pull-down is too slow to set the level of
+an open pin, which follows the split of its capacitances to vdd and vss
+instead. An open rst_n therefore holds reset only if its connection stays
+within the figures below, which the rst_pin and startup benches load the
+pin with. The protection diodes of a bonded pad usually put similar
+capacitance to both rails, so a pad on rst_n must be driven low until vdd
+is in range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 12 10
+
+   * - Connection of an open rst_n
+     - Value
+     - Unit
+   * - Capacitance of its routing to vss
+     - 200
+     - fF
+   * - Capacitance of its routing to vdd, at most a quarter of that to vss
+     - 50
+     - fF
+   * - Leakage into the pin, at most
+     - 5
+     - nA
+
+The results below come from two benches at the five corners. The rst_pin
+bench runs the pull-down string, the kit buffer on rst_n and the load
+above through a 1 us ramp from 0 V, and drives a second such pin high with
+a kit tristate buffer from 4 to 24 us before letting go of it. The
+startup bench runs boost_top from 0 V with rst_n open and the same load
+until the loop first stops the pumps. Levels are given as shares of the
+buffer's switching threshold at the supply of the same instant, which is
+0.618 V at ss_1v45_m40c and 0.779 V at ff_1v65_105c once vdd is in range.
+The buffer's output is judged from the moment the buffer drives it low,
+because below that supply it has no logic level. ngspice drops the
+resistor's temperature coefficient, and the kit's is put back where it
+makes a figure worse (the current at 105 C, the steady level at -40 C).
+Typical is the tt_1v55_27c figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 8 8 8 10 10 18
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - Pull-down current
+     - rst_n driven high
+     - 22.7
+     - 28.0
+     - 42.0
+     - nA
+     - 50
+     - rst_pin, schematic
+   * - Open pin and buffer output, highest level
+     - ramp and after
+     - 35.8
+     - 44.0
+     - 51.3
+     - % of threshold
+     - 100
+     - rst_pin, schematic
+   * - Open pin, steady level
+     - 5 nA leakage
+     - 30.3
+     - 39.7
+     - 60.7
+     - % of threshold
+     - 100
+     - rst_pin, schematic
+   * - Pin let go, level 50 us later
+     - 5 nA leakage
+     - 39.8
+     - 52.3
+     - 67.4
+     - % of threshold
+     - 100
+     - rst_pin, schematic
+   * - Pin let go, time to fall below the threshold
+     - 5 nA leakage
+     - 15.8
+     - 20.5
+     - 27.0
+     - us
+     - 
+     - rst_pin, schematic
+   * - Supply from which the buffer drives its output low
+     - 1 us ramp
+     - 0.41
+     - 0.73
+     - 1.03
+     - V
+     - 
+     - rst_pin, schematic
+   * - rst_n and buffer output at power-up, highest level
+     - boost_top, rst_n open
+     - 35.8
+     - 38.9
+     - 43.8
+     - % of threshold
+     - 100
+     - startup, extracted
+   * - Test-logic outputs out of mode 0 after the ramp
+     - boost_top, rst_n open
+     - 0
+     - 0
+     - 0
+     - 
+     - 0
+     - startup, extracted
+
+In the startup runs the test logic's outputs hold mode 0 from a supply of
+0.41 V (ff_1v65_105c) to 0.98 V (ss_1v45_m40c) on, within the ramp, and
+the loop first stops the pumps 6.27 to 10.86 us after the ramp starts.
+"Extracted" means that the pump modules were simulated from the extracted
+layout and the other blocks, the pull-down and the kit buffers from their
+schematics.

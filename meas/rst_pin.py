@@ -27,7 +27,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from bursts import MeasureError, mean, read_wave, sample, xhigh_tc_factor  # noqa: E402
 
-PIN = ["vdd", "open", "open_out", "held", "held_out", "idrive",
+PIN = ["vdd", "open", "open_out", "held", "idrive",
        "temperature", "sheet", "tramp", "tdrive", "trelease"]
 STARTUP = ["vdd", "rst_n", "rst_out", "force", "en0", "en1", "en2", "en3", "monen", "bleed",
            "out", "reach", "pump_on", "threshold", "tramp"]
