@@ -649,3 +649,14 @@ open, because the string's own 235 fF to vss charges through its
 55 MOhm (rst_pin, patched copy). The driver now holds the pin for 20 us; the same
 copy then reads 0.9 to 2.3 nA, and the intact string 28.0 nA at
 tt_1v55_27c against 29.3 nA before.
+
+58. ctrl's outputs cannot show a pin tied high
+----------------------------------------------
+
+On a copy of the startup bench with rst_n tied to vdd through 1 kOhm,
+ctrl's outputs still held mode 0 from 0.71 V of supply on (mode_faults 0)
+and t90 was 5.82 us, because the bridge into the co-simulated logic reads
+0 at t = 0 and resets it whatever the pin does (startup, tt_1v55_27c,
+patched copy). Only the pin's own level shows the fault: rst_level_pct
+read 222%, against 38.9% with the pin open. The startup and rst_pin
+benches therefore judge the pin and its buffer's output.
