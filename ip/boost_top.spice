@@ -1,6 +1,9 @@
 *----------------------------------------------------------------------
 * boost_top.spice  boost core with its test-mode logic
 *----------------------------------------------------------------------
+
+.include $ROOT/ip/rst_pulldown.spice
+
 .subckt boost_top vdd vss clk vref sel0 sel1 sel2 rst_n tm_clk tm_en tm_sdi
 + mon out
 
@@ -23,6 +26,9 @@ xin_clk   tm_clk   vss vss vdd vdd tm_clk_b  sky130_fd_sc_hd__buf_1
 xin_rst   rst_n    vss vss vdd vdd rst_n_b   sky130_fd_sc_hd__buf_1
 xin_en    tm_en    vss vss vdd vdd tm_en_b   sky130_fd_sc_hd__buf_1
 xin_sdi   tm_sdi   vss vss vdd vdd tm_sdi_b  sky130_fd_sc_hd__buf_1
+
+* An open rst_n holds ctrl in reset.
+xpd_rst   rst_n    vss rst_pulldown
 
 actrl_in  [tm_clk_b rst_n_b tm_en_b tm_sdi_b] [d_tm_clk d_rst_n d_tm_en d_tm_sdi] ctrl_in
 actrl     [d_tm_clk d_rst_n d_tm_en d_tm_sdi]
