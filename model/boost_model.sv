@@ -45,6 +45,15 @@ module boost_model #(
     parameter real R_DIV        = 14.0e6,
     parameter real R_BLEED      = 453.5e3,
 
+    // monitor tap, share of R_DIV behind it, and the tester's input
+    // The share is the tap's Thevenin resistance over the string's, from
+    // the element lengths of the divider (369.831 um below the tap,
+    // 4071.889 um above it), so the tap has about 1.07 MOhm behind it.
+    parameter real TAP_SHARE    = 369.831 * 4071.889 / (4441.720 * 4441.720),
+    parameter real R_TESTER     = 1.0e9,
+    parameter real C_TESTER     = 10.0e-12,
+    parameter real V_MON_START  = 0.0,
+
     // integration step, ns
     parameter real STEP_NS      = 5.0
 ) (
@@ -67,8 +76,12 @@ module boost_model #(
     real  source;
     real  slope;
     real  settled;
+    real  mon_target;
+    real  mon_tau;
     logic run;
     logic want;
+
+    localparam real R_TAP = R_DIV * TAP_SHARE;
 
     //------------------------------------------------------------------
     // pump current of one module
@@ -123,7 +136,10 @@ module boost_model #(
     initial begin
         if (V_LINE <= 4.0) $fatal(1, "boost_model: V_LINE %g V must lie above the last table point at 4 V", V_LINE);
         if (C_OUT <= 0.0 || STEP_NS <= 0.0) $fatal(1, "boost_model: C_OUT and STEP_NS must be positive");
+        if (TAP_SHARE <= 0.0 || R_TESTER <= 0.0 || C_TESTER <= 0.0)
+            $fatal(1, "boost_model: TAP_SHARE, R_TESTER and C_TESTER must be positive");
         v       = V_START;
+        mon     = V_MON_START;
         run     = 1'b0;
         want    = compare(V_START, 1'b1);
         pump_on = want;
@@ -162,14 +178,21 @@ module boost_model #(
         settled = source / slope;
         v       = settled + (v - settled) * $exp(-slope * STEP_NS * 1.0e-9 / C_OUT);
         want    = compare(v, want);
+
+        // C_TESTER dmon/dt = monen (v/12 - mon)/R_TAP - mon/R_TESTER
+        if (monen === 1'b1) begin
+            mon_target = (v / 12.0) * R_TESTER / (R_TESTER + R_TAP);
+            mon_tau    = C_TESTER * R_TAP * R_TESTER / (R_TESTER + R_TAP);
+        end else begin
+            mon_target = 0.0;
+            mon_tau    = C_TESTER * R_TESTER;
+        end
+        mon = mon_target + (mon - mon_target) * $exp(-STEP_NS * 1.0e-9 / mon_tau);
     end
 
     //------------------------------------------------------------------
-    // outputs
+    // output
     //------------------------------------------------------------------
-    always @(v or monen) begin
-        out = v;
-        mon = (monen === 1'b1) ? v / 12.0 : 0.0;
-    end
+    always @(v) out = v;
 
 endmodule

@@ -22,7 +22,12 @@ module ctrl_tb;
     localparam real TAU_US = REQ * C_OUT * 1.0e6;
 
     localparam real READ_TOLERANCE = 0.01;
+    localparam real LAG_TOLERANCE  = 0.05;
     localparam real DISCHARGED_V   = 3.0;
+
+    // the tester's three monitor reads, 4 us apart, each a mean over 1 us
+    localparam real READ_STEP_US = 4.0;
+    localparam real READ_SPAN_US = 1.0;
     localparam real SETTING_V      = 4.5;
     localparam real SETTING_ERROR  = 0.03;
 
@@ -46,7 +51,8 @@ module ctrl_tb;
     real        out;
     real        mon;
 
-    int failures = 0;
+    int  failures = 0;
+    real last_reading;
 
     //------------------------------------------------------------------
     // design and model
@@ -90,6 +96,10 @@ module ctrl_tb;
     //------------------------------------------------------------------
     // checks
     //------------------------------------------------------------------
+    task automatic wait_us(input real us);
+        #(us * 1000.0);
+    endtask
+
     task automatic check(input logic pass, input string what);
         if (!pass) begin
             failures++;
@@ -123,11 +133,46 @@ module ctrl_tb;
               $sformatf("%s: mode %0d expected, %s", when, mode, show()));
     endtask
 
-    // The monitor reads out/12 while monen is high and 0 V otherwise.
-    task automatic check_monitor(input string when);
-        real expected;
-        expected = (monen === 1'b1) ? out / 12.0 : 0.0;
-        check(mon == expected, $sformatf("%s: mon %.6f V against %.6f V", when, mon, expected));
+    // mon follows out/12 through the tap's 1 MOhm and the tester's input
+    // while monen is high, so it may lag out by a few percent while out
+    // moves. With monen low the pin is not driven and can only decay.
+    real mon_held = 0.0;
+    always @(negedge monen) mon_held = mon;
+
+    task automatic check_monitor(input real tolerance, input string when);
+        if (monen === 1'b1)
+            check(12.0 * mon > out * (1.0 - tolerance) && 12.0 * mon < out * (1.0 + tolerance),
+                  $sformatf("%s: 12 mon %.4f V against out %.4f V", when, 12.0 * mon, out));
+        else
+            check(mon >= 0.0 && mon <= mon_held + 1.0e-9,
+                  $sformatf("%s: undriven mon at %.6f V, above its last driven %.6f V", when, mon, mon_held));
+    endtask
+
+    // mean of 12 mon over one read
+    task automatic mean_read(output real level);
+        real sum = 0.0;
+        repeat (100) begin
+            #(READ_SPAN_US * 10.0);
+            sum += 12.0 * mon;
+        end
+        level = sum / 100.0;
+    endtask
+
+    // Three reads, and the level that their single-pole settling points to
+    // (Aitken's extrapolation), as the tester does.
+    task automatic tester_read(output real level);
+        real first, second, third, early, late;
+        mean_read(first);
+        wait_us(READ_STEP_US - READ_SPAN_US);
+        mean_read(second);
+        wait_us(READ_STEP_US - READ_SPAN_US);
+        mean_read(third);
+        early = second - first;
+        late  = third - second;
+        if (early * late > 0.0 && (late > 0.0 ? late : -late) < (early > 0.0 ? early : -early))
+            level = third + late * late / (early - late);
+        else
+            level = third;
     endtask
 
     // Every output is registered, so it moves only just after a tm_clk edge
@@ -149,10 +194,6 @@ module ctrl_tb;
     //------------------------------------------------------------------
     // tester
     //------------------------------------------------------------------
-    task automatic wait_us(input real us);
-        #(us * 1000.0);
-    endtask
-
     task automatic tm_tick();
         #(TM_HALF_NS) tm_clk = 1'b1;
         #(TM_HALF_NS) tm_clk = 1'b0;
@@ -193,7 +234,8 @@ module ctrl_tb;
         check(outputs() === held, $sformatf("%s was obeyed, %s", what, show()));
     endtask
 
-    // Mode 6 until twelve times mon is below 3 V, as the production test does.
+    // Mode 6 until twelve times mon is below 3 V, as the production test
+    // does. mon lags the falling out, so out is lower still.
     task automatic discharge(input string what);
         int  polls;
         real last;
@@ -204,21 +246,24 @@ module ctrl_tb;
             check(out < last, $sformatf("%s: out %.4f V did not fall in mode 6", what, out));
             last = out;
         end
-        check_monitor(what);
-        check(12.0 * mon < DISCHARGED_V, $sformatf("%s: out still %.3f V after 3 ms of mode 6", what, out));
+        check(12.0 * mon < DISCHARGED_V && out < DISCHARGED_V,
+              $sformatf("%s: out still %.3f V, 12 mon %.3f V after 3 ms of mode 6", what, out, 12.0 * mon));
+        check(12.0 * mon > out, $sformatf("%s: 12 mon %.4f V does not lag out %.4f V", what, 12.0 * mon, out));
+        check_monitor(LAG_TOLERANCE, what);
     endtask
 
-    // The read settles for eight time constants of one module and takes
-    // V_NL as twelve times mon.
+    // The read waits for eight time constants of one module on out, and
+    // takes V_NL from the tester's three reads of 12 mon.
     task automatic read_module(input int module_index, input real vnl, input string what);
         real reading;
         set_mode(module_index + 1);
         wait_us(8.0 * TAU_US);
-        check_monitor(what);
-        reading = 12.0 * mon;
+        tester_read(reading);
+        check_monitor(READ_TOLERANCE, what);
         $display("note: %s reads %.4f V, V_NL %.4f V", what, reading, vnl);
         check(reading > vnl * (1.0 - READ_TOLERANCE) && reading < vnl * (1.0 + READ_TOLERANCE),
               $sformatf("%s: read %.4f V against V_NL %.4f V", what, reading, vnl));
+        last_reading = reading;
     endtask
 
     // Normal mode regulates, so out stays near its setting and pump_on
@@ -237,7 +282,7 @@ module ctrl_tb;
             if (pump_on !== last) edges++;
             last = pump_on;
         end
-        check_monitor(what);
+        check_monitor(0.0, what);
         check(low > SETTING_V * (1.0 - SETTING_ERROR) && high < SETTING_V * (1.0 + SETTING_ERROR),
               $sformatf("%s: out from %.4f to %.4f V", what, low, high));
         check(edges >= 2, $sformatf("%s: pump_on moved %0d times in 400 us", what, edges));
@@ -264,7 +309,7 @@ module ctrl_tb;
         // mode 5: every module forced
         set_mode(5);
         wait_us(TAU_US);
-        check_monitor("mode 5");
+        check_monitor(LAG_TOLERANCE, "mode 5");
         check(out > 5.5, $sformatf("mode 5: out %.4f V did not rise past 5.5 V", out));
         check(pump_on === 1'b0, "mode 5: the comparator still asks for pumping above the setting");
 
@@ -273,7 +318,7 @@ module ctrl_tb;
         read_module(0, VNL0, "module 0, strong");
         discharge("discharge after module 0");
         read_module(2, VNL2, "module 2, weak, after module 0");
-        check(12.0 * mon < VNL0 * (1.0 - READ_TOLERANCE), "module 2 read as the strong module 0");
+        check(last_reading < VNL0 * (1.0 - READ_TOLERANCE), "module 2 read as the strong module 0");
         discharge("discharge after module 2");
         read_module(1, VNL1, "module 1");
         discharge("discharge after module 1");
