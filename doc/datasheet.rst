@@ -440,31 +440,80 @@ In modes 1 to 5 the enabled modules run whatever the comparator says, and
 the output rises towards their no-load voltage. In mode 6 every module
 stops and a bleed of about 10 uA discharges the output.
 
-5.3 Module Read
+5.3 Test Conditions
+~~~~~~~~~~~~~~~~~~~
+
+Modules are read at the test supply of 1.45 V, the low end of the supply
+range, where out rises least in modes 1 to 5. Every module read is made
+under the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 50
+
+   * - Condition
+     - Value
+   * - Supply, vdd
+     - 1.45 V
+   * - Tester's input on mon
+     - At least 1 GOhm, at most 10 pF
+   * - Capacitance on out
+     - Pad and probe only, about 5 pF, no output capacitor
+   * - Load board's discharge path on out
+     - 20 kOhm to vss, closed in mode 6 and whenever the supply is
+       removed, open in modes 1 to 5
+   * - Back-end supplied from out
+     - Off
+
+With the loop open and no load, out rises to the no-load voltage of the
+enabled modules. At 1.45 V the stack-up equation of section 1 gives
+5.70 V, more than the back-end's 5 V devices may see, so the back-end
+must be off during module reads. The load board closes its discharge
+path before it removes the supply and leaves it closed while the supply
+is off, so that out does not keep its charge on the IP's devices with
+vdd at 0 V. With the path closed out falls from its read level to below
+0.2 V within 1 us. The absolute maximum ratings give the limits of out
+and of out - vdd.
+
+5.4 Module Read
 ~~~~~~~~~~~~~~~
 
 A module is read from a discharged output, so that a weak module read
-after a strong one shows its own no-load voltage. The tester sends mode 6
-until out is below 3 V, then mode k, and reads V_NL of module k-1 as 12
-times the monitor once the monitor has settled. It ends with mode 6 and
-then mode 0.
+after a strong one shows its own no-load voltage. The tester reads module
+k-1 in mode k as follows:
 
-The stopped modules keep one half of their buckets stacked on out through
-the rectifiers, about 20 pF, so the bleed alone takes about 10 us to bring
-out from 6 V below 3 V. A discharge path on the load board shortens it,
-and it must be open during the read. With a tester input of 10 pF on the
-monitor tap's source impedance (section 6.2) the monitor settles with a
-time constant of about 11 us. Fast steps of out also reach the monitor
-through the divider's speed-up capacitor, about 2% of the step, and decay
-with the same time constant.
+1. Send mode 6 with the discharge path closed, and wait until 12 mon is
+   below 3 V. mon lags out, so out is then near 0 V. After a read at
+   1.45 V this takes about 6 us.
+2. Open the discharge path and send mode k.
+3. Read 12 mon three times, each averaged over 1 us, ending 9, 13 and
+   17 us after mode k takes effect (m1, m2, m3). out has settled by the
+   first read, while the monitor still settles behind its source
+   impedance with one time constant (section 6.2). V_NL is the level
+   that the three reads point to, m3 + (m3 - m2)^2/((m2 - m1) - (m3 - m2)).
+   A single read of 12 mon taken 60 us after mode k gives V_NL to within
+   0.5% instead.
+4. After the last module, send mode 6 with the discharge path closed
+   until 12 mon is below 3 V, then mode 0.
 
-The testmode bench runs this sequence on the whole circuit at
-tt_1v55_27c with no load. It starts where the read of another module ends,
-with out at 4 vdd and the tester's input at a twelfth of it, sends mode 6
-and then mode 1, and lets a 20 kOhm load-board path take out to 2.33 V in
-the last 0.4 us of the discharge. ctrl runs as its routed netlist. The
-results below are those of that run, read over the last microsecond, 25 us
-after module 0 was selected.
+The stopped modules keep one half of their buckets stacked on out
+through the rectifiers. These halves follow out down to about vdd + 0.7 V
+during a discharge, where their rectifiers turn off, and load out again
+once it rises past that level. Fast steps of out also reach the monitor
+through the divider's speed-up capacitor, about 2% of the step, within
+the first microsecond.
+
+5.5 Simulated Read
+~~~~~~~~~~~~~~~~~~
+
+The testmode bench runs steps 2 and 3 for module 0 on boost_top with no
+load, at the test supply of 1.45 V with the tt_1v55_27c models, the pump
+modules from their extracted layout and ctrl as its routed netlist. It
+starts where step 1 leaves the part: out at 0 V, each stopped half at the
+levels that a discharge leaves, and the monitor lagging at 3 V/12. mon
+shares its charge with the tap's side of the string when the run's own
+mode 6 frame enables it, so 12 mon is 2.36 V when mode 1 takes effect.
+The results below are those of that run.
 
 .. list-table::
    :header-rows: 1
@@ -475,19 +524,24 @@ after module 0 was selected.
      - Unit
      - Limit
      - Source
-   * - out, module 0 alone, no load
-     - 5.861
+   * - out, module 0 alone, no load, at the reads
+     - 5.446
      - V
      - 
      - testmode, extracted
-   * - 12 mon against out
-     - 0.26
+   * - 12 mon from the three reads against out
+     - 0.25
      - %
      - at most 1
      - testmode, extracted
-   * - Remaining lag of the monitor
-     - 0.18
+   * - Lag of the last read behind that level
+     - 11.6
      - %
+     - 
+     - testmode, extracted
+   * - Time constant of the monitor
+     - 11.4
+     - us
      - 
      - testmode, extracted
    * - Clock edges of modules 1 to 3 while module 0 is selected
@@ -496,12 +550,17 @@ after module 0 was selected.
      - 0
      - testmode, extracted
 
-Of the 0.26%, about 0.1% is the 1 GOhm tester input on the 1 MOhm tap and
-the rest is the lag that the monitor still had at the read. The module's
-no-load output of 5.861 V (3.78 vdd) lies 3.8% below the stack-up equation
-of section 1 with a = 0.009. The bench fails a read whose out does not
-settle within 5% of that equation, so a loop left closed or a dead module
-cannot pass.
+The 1 GOhm input on the 1.07 MOhm tap reads 0.11% low, and the rest comes
+from the extrapolation, whose result moved by 0.16 points between two
+runs of this bench that differed only in the comparator's start state
+(0.09% and 0.25%). A single read at the third read's time would be 11.6%
+low. The module's output of 5.446 V at the reads lies 4.4% below the
+stack-up equation with a = 0.009. In a run of the same bench continued to
+80 us, out rose to 5.484 V 22 us after mode 1 and stayed there (design
+note 55), so the read of step 3 lies up to 0.9% below that later level.
+The bench fails a read whose out does not settle within 5% of the
+equation, so a loop left closed or a dead module cannot pass, and it
+fails a read that starts with out or 12 mon at 3 V or above.
 
 6. Application Notes
 --------------------
@@ -522,9 +581,14 @@ it takes.
 6.2 Monitor Input
 ~~~~~~~~~~~~~~~~~
 
-The tester's input on mon must be at least 1 GOhm. The monitor tap has
-about 1 MOhm of source impedance, so a 100 MOhm input reads about 1% low
-and a 1 GOhm input about 0.1% low.
+The tester's input on mon must be at least 1 GOhm with at most 10 pF.
+The monitor tap lies on the divider string with 369.8 um of res_xhigh_po
+below it and 4071.9 um above it, so its source impedance is 7.6% of the
+string's resistance, about 1.07 MOhm. A 1 GOhm input therefore reads
+0.11% low and a 100 MOhm input about 1.1% low. With 10 pF the monitor
+settles with a time constant of 11.4 us (testmode run), and a smaller
+input capacitance shortens it. The read times of section 5.4 hold for any
+input within these limits.
 
 6.3 Back-end During Test
 ~~~~~~~~~~~~~~~~~~~~~~~~

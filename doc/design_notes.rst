@@ -573,3 +573,57 @@ start. In one run at ff_1v65_m40c with a 4.5 us core run, out fell
 vout30_err_mv read 174 mV; the same corner gave 0.8 to 17 mV in the other
 runs, with clean module clocks in a debug copy. Neither is mended yet
 (pending list).
+
+52. The testmode read started at its own answer
+-----------------------------------------------
+
+The testmode bench preset mon at 4 vdd/12 and out at 4 vdd, and its
+0.4 us discharge left mon there, so the monitor never left the level of
+the read. The bench now starts where a discharge leaves the part. The
+levels come from a copy of the bench started at the end of a module read
+at 1.45 V (out at 5.45 V, mon at 5.45 V/12) with mode 6 and the load
+board's 20 kOhm path closed for 10 us (tt_1v55_27c models). out fell to
+0.105 V in 0.9 us. Each stopped half followed it only until its rectifier
+turned off, and kept t1 at vdd + 0.40 V, t2 at vdd + 0.78 V, b3 at
+vdd + 0.39 V and t3 at vdd + 0.73 V. 12 mon fell with a time constant of
+12.3 us and crossed 3 V 5.4 us after mode 6 took effect. The bench presets
+those levels, out at 0 V and mon at 3 V/12.
+
+53. The deck's own supply was overridden
+----------------------------------------
+
+The first copy of note 52 set `.param vdd = 1.45` after its includes and
+still ran at 1.55 V, because signoff appends the corner's parameters
+after the deck and the last .param wins. The deck now sets vtest, and
+boost_top takes its bridges' levels from a parameter supply, which
+defaults to vdd and which the testmode bench sets to vtest.
+
+54. Charge sharing when the monitor is enabled
+----------------------------------------------
+
+ctrl in Icarus leaves reset in mode 0, where monen is low, so the run's
+own mode 6 frame enables the monitor 1.1 us in. The tap's side of the
+string starts at 0 V with out, and mon shared its charge with it: 12 mon
+fell from 3.0 to 2.5 V within 0.4 us and was 2.36 V when mode 1 took
+effect (testmode, tt_1v55_27c models, 1.45 V). That is still a state that
+a discharge leaves, with 12 mon below 3 V and lagging out, and it only
+lengthens the settling, so it stays. The first run's measurement also
+failed by 3.8 ns, because the mode 1 frame takes effect a few ns after
+its tm_clk edge and the run stopped exactly 17 us after the edge. The run
+now stops 50 ns later.
+
+55. Module 0 changed state during a long read
+---------------------------------------------
+
+A copy of the testmode bench run to 80 us (tt_1v55_27c models, 1.45 V,
+extracted modules) was made to compare the three-read extrapolation with
+a settled read. Module 0's t3_b peaked at 5.57 to 5.62 V (now and then
+5.70 to 5.75 V) and out sat at 5.446 V until 24.65 us. out then moved by
++12 mV and -23 mV between module 0's clock edges, and ck0 fell at
+24.658 us, 100 ns before its regular edge, after which module 0 ran in
+antiphase to before with t3_b peaks of 5.78 to 5.79 V and out at 5.484 V.
+The extrapolation from the reads at 9, 13 and 17 us gave 12 mon 0.05%
+below out at the reads, and 12 mon 56 us after the change lay 0.15% below
+out, still settling. The cause of the first state and of the early ck0
+edge is not found. The read of the production test falls in the first
+state, up to 0.9% below the second (pending list).

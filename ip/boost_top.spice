@@ -2,7 +2,7 @@
 * boost_top.spice  boost core with its test-mode logic
 *----------------------------------------------------------------------
 .subckt boost_top vdd vss clk vref sel0 sel1 sel2 rst_n tm_clk tm_en tm_sdi
-+ mon out
++ mon out params: supply={vdd}
 
 xcore vdd vss clk vref sel0 sel1 sel2 force en0 en1 en2 en3 monen bleed mon out
 + boost_core
@@ -18,7 +18,8 @@ xcore vdd vss clk vref sel0 sel1 sel2 force en0 en1 en2 en3 monen bleed mon out
 *
 * Every pin of ctrl passes one kit buffer, so the tester pins see a real
 * gate and the core pins a real driver with its own edges. The bridges
-* between them and the logic switch at half the supply.
+* between them and the logic switch at half the supply. A bench whose
+* supply is not the corner's vdd passes its own as supply.
 xin_clk   tm_clk   vss vss vdd vdd tm_clk_b  sky130_fd_sc_hd__buf_1
 xin_rst   rst_n    vss vss vdd vdd rst_n_b   sky130_fd_sc_hd__buf_1
 xin_en    tm_en    vss vss vdd vdd tm_en_b   sky130_fd_sc_hd__buf_1
@@ -58,7 +59,7 @@ cw_bleed bleed vss 10f
 * routed netlist orders its ports by name and d_cosim does not drive its
 * supply ports. d_cosim takes a bus with its most significant bit first,
 * so en3 comes before en0.
-.model ctrl_in    adc_bridge(in_low = {0.5*vdd} in_high = {0.5*vdd})
-.model ctrl_out   dac_bridge(out_low = 0 out_high = {vdd} out_undef = 0 t_rise = 0.2n t_fall = 0.2n)
+.model ctrl_in    adc_bridge(in_low = {0.5*supply} in_high = {0.5*supply})
+.model ctrl_out   dac_bridge(out_low = 0 out_high = {supply} out_undef = 0 t_rise = 0.2n t_fall = 0.2n)
 .model ctrl_logic d_cosim(simulation = "ivlng" sim_args = ["$ROOT/build/flow/ctrl.vvp"])
 .ends boost_top

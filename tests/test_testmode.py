@@ -11,36 +11,40 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "meas"))
 import testmode  # noqa: E402
 from bursts import MeasureError  # noqa: E402
 
-VDD = 1.55
+VDD = 1.45
 STEP = 10e-9
-STOP = 30e-6
-DISCHARGE_AT = 1e-6
-SELECT_AT = 2.5e-6
+DISCHARGE_AT = 0.5e-6
+SELECT_AT = 2e-6
+STOP = SELECT_AT + 17.2e-6
 MODULE_PERIOD = 500e-9
 VNL = 3.9 * VDD
+TAU = 12e-6
 
 LEVELS = {0: (0, 1, 1, 1, 1, 0, 0), 6: testmode.DISCHARGE, 1: testmode.MODULE0}
 
 
-def run(gain=0.997, settle=2e-6, vnl=VNL, low=2.5, start=4 * VDD, clock=True, modes=None,
-        extra=(), stop=STOP):
+def run(gain=0.997, settle=TAU, vnl=VNL, low=0.0, start=0.0, mon_start=3.0 / 12, rise=0.3e-6,
+        clock=True, modes=None, extra=(), stop=STOP):
     """A test-mode read: normal mode, a discharge to low, then module 0 pumping out to vnl.
 
+    out starts at start and mon at mon_start. In mode 6 out falls at
+    2.5 V/us to low, and in mode 1 it rises to vnl with time constant rise.
     mon follows gain * out / 12 with time constant settle while monen is
-    high. extra holds (clock, time) pairs of single edges on ck1..ck3.
+    high and holds otherwise. extra holds (clock, time) pairs of single
+    edges on ck1..ck3.
     """
     modes = modes or [(0.0, 0), (DISCHARGE_AT, 6), (SELECT_AT, 1)]
     count = int(round(stop / STEP)) + 1
     time = [k * STEP for k in range(count)]
     columns = {name: [] for name in testmode.NAMES}
-    out, mon = start, start / 12
+    out, mon = start, mon_start
     for t in time:
         mode = [number for begin, number in modes if t >= begin][-1]
         levels = dict(zip(testmode.CONTROLS, LEVELS[mode]))
         if mode == 6:
             out = max(low, out - 2.5e6 * STEP)
         elif mode == 1:
-            out = vnl - (vnl - out) * math.exp(-STEP / 0.3e-6)
+            out = vnl - (vnl - out) * math.exp(-STEP / rise)
         if levels["monen"]:
             mon = gain * out / 12 - (gain * out / 12 - mon) * math.exp(-STEP / settle)
         running = clock and mode == 1 and t >= SELECT_AT + 0.1e-6
@@ -78,11 +82,31 @@ def test_settled_tail_from_below_and_above():
     assert testmode.settled_tail(1.5, 1.25, 1.125) == pytest.approx(0.125, rel=1e-9)
 
 
+def test_settled_level_from_below_and_above():
+    assert testmode.settled_level(0.5, 0.75, 0.875) == pytest.approx(1.0, rel=1e-9)
+    assert testmode.settled_level(1.5, 1.25, 1.125) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_settled_level_of_a_still_series():
+    assert testmode.settled_level(2.0, 2.0, 2.0) == 2.0
+
+
+def test_time_constant_of_three_reads():
+    def level(t):
+        return 0.45 - 0.2 * math.exp(-t / 12e-6)
+    values = [level(t) for t in (9e-6, 13e-6, 17e-6)]
+    assert testmode.time_constant(*values, 4e-6) == pytest.approx(12e-6, rel=1e-9)
+    falling = [0.9 - level(t) for t in (9e-6, 13e-6, 17e-6)]
+    assert testmode.time_constant(*falling, 4e-6) == pytest.approx(12e-6, rel=1e-9)
+
+
 def test_settled_tail_refuses_a_run_that_does_not_close_in():
     with pytest.raises(MeasureError):
         testmode.settled_tail(0.5, 0.6, 0.8)
     with pytest.raises(MeasureError):
         testmode.settled_tail(0.5, 0.6, 0.55)
+    with pytest.raises(MeasureError):
+        testmode.time_constant(0.5, 0.6, 0.8, 4e-6)
 
 
 #----------------------------------------------------------------------
@@ -94,7 +118,10 @@ def test_known_read():
     assert figures["other_edges"] == 0
     assert figures["out_v"] == pytest.approx(VNL, rel=1e-4)
     assert figures["mon_v"] == pytest.approx(0.997 * VNL / 12, rel=1e-4)
-    assert figures["discharge_v"] == pytest.approx(2.5, abs=0.01)
+    assert figures["discharge_v"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["discharge_mon_v"] == pytest.approx(3.0 * math.exp(-(SELECT_AT - DISCHARGE_AT) / TAU), rel=2e-3)
+    assert figures["mon_tau_us"] == pytest.approx(1e6 * TAU, rel=1e-3)
+    assert figures["vdd_v"] == pytest.approx(VDD, rel=1e-9)
     assert figures["module_edges"] == pytest.approx(2 * (STOP - SELECT_AT) / MODULE_PERIOD, abs=2)
 
 
@@ -109,11 +136,18 @@ def test_monitor_at_a_sixth_reads_double():
     assert testmode.measure(*run(gain=2.0))["mon_err_pct"] == pytest.approx(100.0, abs=0.5)
 
 
-def test_lag_of_a_slow_monitor_stays_in_the_read():
-    """With a 10 us monitor the 27.5 us read keeps a lag that adds to the error."""
-    figures = testmode.measure(*run(gain=1.0, settle=10e-6))
-    assert 0.05 < figures["mon_err_pct"] < 1.0
-    assert figures["mon_tail_pct"] == pytest.approx(figures["mon_err_pct"], rel=0.2)
+def test_lag_of_the_monitor_is_extrapolated():
+    """The last read still lags by several percent, and the extrapolation removes it."""
+    figures = testmode.measure(*run(gain=1.0))
+    assert figures["mon_err_pct"] < 0.01
+    assert 5.0 < figures["mon_tail_pct"] < 20.0
+    assert figures["mon_last_v"] < 0.95 * VNL / 12
+
+
+def test_fast_monitor_reads_settled():
+    figures = testmode.measure(*run(gain=0.997, settle=1e-6))
+    assert figures["mon_err_pct"] == pytest.approx(0.3, abs=0.005)
+    assert figures["mon_tail_pct"] < 0.01
 
 
 #----------------------------------------------------------------------
@@ -147,25 +181,34 @@ def test_dead_module_fails():
 
 
 def test_read_without_discharge_fails():
-    with pytest.raises(MeasureError, match="not discharged"):
-        testmode.measure(*run(low=3.5))
+    """From the end of another module's read: no discharge, one that stops short, one read too soon."""
+    previous = dict(start=5.6, mon_start=5.6 / 12)
     with pytest.raises(MeasureError, match="no discharge"):
-        testmode.measure(*run(modes=[(0.0, 0), (SELECT_AT, 1)]))
+        testmode.measure(*run(modes=[(0.0, 0), (SELECT_AT, 1)], **previous))
+    with pytest.raises(MeasureError, match="not discharged"):
+        testmode.measure(*run(low=3.5, **previous))
+    with pytest.raises(MeasureError, match=r"out at 1\.\d+ V and 12 mon at 5"):
+        testmode.measure(*run(**previous))
 
 
 def test_unsettled_monitor_fails():
-    with pytest.raises(MeasureError, match="not settled"):
+    with pytest.raises(MeasureError, match="more than"):
         testmode.measure(*run(settle=100e-6))
+
+
+def test_unsettled_output_fails():
+    with pytest.raises(MeasureError, match="still moves"):
+        testmode.measure(*run(rise=4e-6))
 
 
 def test_module_not_selected_at_the_end_fails():
     with pytest.raises(MeasureError, match="not selected"):
-        testmode.measure(*run(modes=[(0.0, 0), (DISCHARGE_AT, 6), (SELECT_AT, 1), (20e-6, 6)]))
+        testmode.measure(*run(modes=[(0.0, 0), (DISCHARGE_AT, 6), (SELECT_AT, 1), (15e-6, 6)]))
 
 
 def test_short_read_fails():
     with pytest.raises(MeasureError, match="too short"):
-        testmode.measure(*run(stop=8e-6))
+        testmode.measure(*run(stop=SELECT_AT + 16e-6))
 
 
 #----------------------------------------------------------------------
