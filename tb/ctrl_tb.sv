@@ -24,12 +24,12 @@ module ctrl_tb;
     localparam real READ_TOLERANCE = 0.01;
     localparam real LAG_TOLERANCE  = 0.05;
     localparam real DISCHARGED_V   = 3.0;
-
-    // the tester's three monitor reads, 4 us apart, each a mean over 1 us
-    localparam real READ_STEP_US = 4.0;
-    localparam real READ_SPAN_US = 1.0;
     localparam real SETTING_V      = 4.5;
     localparam real SETTING_ERROR  = 0.03;
+
+    // the tester's three monitor reads, 4 us apart, each a mean over 1 us
+    localparam real READ_STEP_US   = 4.0;
+    localparam real READ_SPAN_US   = 1.0;
 
     localparam real TM_HALF_NS  = 50.0;
     localparam real CLK_HALF_NS = 62.5;
