@@ -618,12 +618,20 @@ now stops 50 ns later.
 A copy of the testmode bench run to 80 us (tt_1v55_27c models, 1.45 V,
 extracted modules) was made to compare the three-read extrapolation with
 a settled read. Module 0's t3_b peaked at 5.57 to 5.62 V (now and then
-5.70 to 5.75 V) and out sat at 5.446 V until 24.65 us. out then moved by
-+12 mV and -23 mV between module 0's clock edges, and ck0 fell at
+5.70 to 5.75 V) and out sat at 5.446 V until 24.65 us. ck0 then fell at
 24.658 us, 100 ns before its regular edge, after which module 0 ran in
-antiphase to before with t3_b peaks of 5.78 to 5.79 V and out at 5.484 V.
-The extrapolation from the reads at 9, 13 and 17 us gave 12 mon 0.05%
-below out at the reads, and 12 mon 56 us after the change lay 0.15% below
-out, still settling. The cause of the first state and of the early ck0
-edge is not found. The read of the production test falls in the first
-state, up to 0.9% below the second (pending list).
+antiphase to before with t3_b peaks of 5.78 to 5.79 V and out at 5.484 V,
+which is the earlier 1.55 V read of this bench (5.861 V) scaled to
+1.45 V. The extrapolation from the reads at 9, 13 and 17 us gave 12 mon
+0.05% below out at the reads, and 12 mon 56 us after the change lay
+0.15% below out, still settling.
+
+A second copy, run to 28 us with clkgen's and module 0's inner nodes
+saved, showed the same early edge at 27.158 us. At the gclk rising edge
+of 27.132 us, where hold0 must hold, even_edge rose 0.4 ns after gclk,
+and hold0 fell 24 ns later. The module flop thus takes the counter's new
+state on the edge that changes it, a hold race inside clkgen at 1.45 V.
+Before the edge, stack1_gate_a held 1.93 V through the charge-up phase
+where t1_a is 1.45 V, and it followed t1_a after the edge. Neither the
+race nor the first state is mended (pending list). The read of the
+production test falls in the first state, up to 0.9% below the second.
