@@ -631,7 +631,6 @@ saved, showed the same early edge at 27.158 us. At the gclk rising edge
 of 27.132 us, where hold0 must hold, even_edge rose 0.4 ns after gclk,
 and hold0 fell 24 ns later. The module flop thus takes the counter's new
 state on the edge that changes it, a hold race inside clkgen at 1.45 V.
-Before the edge, stack1_gate_a held 1.93 V through the charge-up phase
-where t1_a is 1.45 V, and it followed t1_a after the edge. Neither the
+The saved nodes do not show what sets the first state apart. Neither the
 race nor the first state is mended (pending list). The read of the
 production test falls in the first state, up to 0.9% below the second.
