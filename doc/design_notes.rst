@@ -627,10 +627,11 @@ which is the earlier 1.55 V read of this bench (5.861 V) scaled to
 0.15% below out, still settling.
 
 A second copy, run to 28 us with clkgen's and module 0's inner nodes
-saved, showed the same early edge at 27.158 us. At the gclk rising edge
+saved, showed an early ck0 edge of the same kind at 27.158 us. At the gclk rising edge
 of 27.132 us, where hold0 must hold, even_edge rose 0.4 ns after gclk,
-and hold0 fell 24 ns later. The module flop thus takes the counter's new
-state on the edge that changes it, a hold race inside clkgen at 1.45 V.
+and hold0 fell 24 ns later. This points to a hold race inside clkgen at
+1.45 V, in which the module flop takes the counter's new state on the
+edge that changes it.
 The saved nodes do not show what sets the first state apart. Neither the
 race nor the first state is mended (pending list). The read of the
 production test falls in the first state, up to 0.9% below the second.
