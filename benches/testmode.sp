@@ -7,10 +7,11 @@
 * test supply
 *----------------------------------------------------------------------
 * Module reads are made at the test supply of 1.45 V, the lowest of the
-* supply range, where out rises least in modes 1 to 5. The rows of this
-* bench sit at tt_1v55_27c, so the deck sets its own supply and every
+* supply range, where out rises least in modes 1 to 5, and the bench reads
+* as the production test does. Its rows sit at tt_1v55_27c for the models
+* and the temperature only, so the deck sets its own supply, and every
 * level below and in boost_top's bridges follows vtest, not the corner's
-* vdd.
+* vdd of 1.55 V.
 .param vtest  = 1.45
 
 .param code   = 7
