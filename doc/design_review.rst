@@ -464,3 +464,91 @@ about 1.4 from -40 to 105 C, where the window allows 1.33. A current that
 falls with temperature would be needed, and no kit device at pbias gives
 one that holds across process. The kept design has an offset sigma of
 1.08 mV (3-sigma 3.25 mV, 16 samples) and 1.41 to 2.68 uA of supply.
+
+8. Review of the Landed Design
+------------------------------
+
+After the pump module was drawn and the model, the test-mode logic and the
+datasheet landed, the circuits, benches and logic were reviewed once more,
+with the waveforms and figures of the sign-off run beside them. The table
+gives each finding on the power-on state, the production test and device
+stress, with the fix taken and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 14 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix taken
+     - Test or run
+   * - 15
+     - Supply lost during a module read. out holds the module's V_NL while
+       vdd falls to 0, so the rectifier, charge-switch and bleed oxides
+       see out itself, above the 5.5 V rating of g5v0d10v5.
+     - Oxide overstress in silicon during test
+     - STRESS15
+     - STRESSRUN15
+   * - 16
+     - No power-on state. rst_n passes a plain buffer with no pull, so
+       ctrl's seven output flops power up in any of 128 states, one of
+       which pumps out to V_NL with the loop open.
+     - The IP can power up unregulated in the field
+     - ip/rst_pulldown.spice holds rst_n low through 55 MOhm of
+       res_xhigh_po in boost_top, at most 44 nA with the pin driven high
+       at 1.65 V and 105 C with the kit's tc put back. The datasheet's pin
+       table and application note say that rst_n is low or open until vdd
+       is in range, and never tied high.
+     - STARTUP16
+   * - 17
+     - The testmode read starts at its own answer (mon preset at the read's
+       level), and the model's mon follows out at once.
+     - testmode_monitor passes a read that misses 1% on the real sequence
+     - READ17
+     - READRUN17
+   * - 18
+     - Stress is checked by hand only, and the restart starts at 4.4 V
+       where a real restart begins at the lower threshold of the 4.5 V
+       code.
+     - A rating or junction fault can land unseen
+     - meas/stress.py takes the largest gate voltage of each device class
+       and the largest lift of a p+ region over its pumped well from the
+       nets of modules 0 and 1 that regulate, restart and forced save
+       (benches/stress_saves.inc). Rows of the project's own hold them at
+       5.5 V, 1.95 V and 0.3 V. restart starts at the corner's lower
+       threshold, 4.477 to 4.488 V. The forward bias comes from the
+       stack rails sagging in the non-overlap gap, not from the order of
+       the bottom switches, and three attempts did not bring it below
+       0.3 V (design note 52).
+     - STRESSRUN18
+   * - 19
+     - bias_startup cannot fail for a reference that never starts, because
+       the settling time has no floor on the final current.
+     - The start-up row cannot catch the fault it exists for
+     - A current outside the designed band of 100 to 400 nA counts as not
+       settled, so a dead reference reads the run's full 20 us, and the
+       deck prints ifinal_na, held by row bias_current. A planted fault
+       (tests/faults/bias_no_startup.patch) leaves the start-up injector
+       out.
+     - BIAS19
+   * - 25
+     - The test-supply rule rested on the open V_NL shortfall. A module
+       repaired to eq. (1) reaches 5.70 V at 1.45 V, and a supply collapse
+       then puts that on the oxides of finding 15.
+     - Oxide over its rating once the module is repaired
+     - The stress bench starts at eq. (1)'s V_NL, 5.698 V, not at the
+       module's own, and the datasheet states the rating with the
+       discharge time that the bench shows.
+     - STRESSRUN25
+   * - 27
+     - The startup bench could not fail for the pull-down, because at
+       t = 0 the buffer outputs 0 and the logic resets whatever the pin
+       does.
+     - The power-on default would pass unchecked
+     - startup judges the pin and its buffer's output against the
+       buffer's threshold at the same instant's supply. The short rst_pin
+       bench judges the pin through the ramp, with 5 nA of leakage from
+       vdd, and after a driver lets go of it. A planted fault
+       (tests/faults/rst_pulldown_open.patch) opens the string.
+     - RSTPIN27
