@@ -668,11 +668,11 @@ input within these limits.
 6.3 Back-end During Test
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The back-end supplied from out must be off in modes 1 to 5. With the loop
-open and no load, out rises towards four times the supply, 6.6 V at
-1.65 V, which is more than the back-end's 5 V devices may see. The
-production test leaves the part in mode 6 and then mode 0 before the
-back-end is powered.
+The back-end supplied from out must be off in modes 1 to 5, because out
+then rises to the module's no-load voltage, up to 5.70 V at the 1.45 V
+test supply (section 5.3). Mode 1 to 5 must never be sent at a higher
+supply, where out would rise further. The production test leaves the part
+in mode 6 and then mode 0 before the back-end is powered.
 
 6.4 Reset Input at Power-Up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -85,9 +85,10 @@ burst is the loop's own. The divider forgets a burst within one pause (the
 speed-up capacitor's common plate carries no string current), so that
 burst is already a steady one. A mismatch sample whose lower threshold
 lies above the start turns on at once, and that opening burst is not
-counted. The run stops 0.6 us after the loop's third burst start at every
-corner and sample, and meas/bursts.py takes the figures over the two whole
-cycles between the last three. The idle run opens with a burst from 15 mV
+counted. The code-7 run stops 0.6 us after the loop's third burst start at
+every corner and sample, and meas/bursts.py takes the figures over the two
+whole cycles between the last three. The runs of codes 0 to 6, which give
+only code_err_pct, stop after the second and measure one whole cycle. The idle run opens with a burst from 15 mV
 below the setting instead, and the forced run starts at 4.4 V with the loop
 forced on. meas/bursts.py fails a run
 when the first trough lies further than one packet (the output step of
@@ -103,6 +104,36 @@ out's slope are constant over the two halves of the pause after 2 us of
 settling (within 5% and 10%), takes the rest of the pause from out's slope
 down to its level at the burst start, and averages the burst's charge and
 the pause current over that whole cycle.
+
+rst_n is pulled down inside boost_top by 55 MOhm of res_xhigh_po
+(ip/rst_pulldown.spice), so an open pin holds ctrl in reset, which is
+normal operation. The startup bench runs boost_top from 0 V with rst_n
+open and the pin load that the datasheet gives it, and goes on until the
+loop has stopped the pumps once with out within 1% of its setting. It
+fails unless the pin and its buffer's output stay below the buffer's
+threshold and ctrl's outputs stay in mode 0. The short rst_pin bench
+judges the pin alone at every corner: through the supply ramp, with 5 nA
+of leakage from vdd, and after a driver lets go of it, and it gives the
+pull-down's current with the pin driven high. The bias bench counts a
+current outside the designed 100 to 400 nA as not settled, so a reference
+that never starts fails bias_startup.
+
+Module reads are made at the 1.45 V test supply. The testmode bench starts
+where a discharge leaves the part (out at 0 V, 12 mon at 3 V), sends mode 6
+and then mode 1 through ctrl on real edges, and reads as the tester does:
+three 1 us reads 9, 13 and 17 us after mode 1, with the monitor's
+single-pole settling extrapolated from them. The model's mon settles
+towards v/12 through the tap's 1.07 MOhm into the tester's 10 pF.
+
+regulate, restart and forced save the nets of modules 0 and 1
+(benches/stress_saves.inc), and meas/stress.py takes the largest
+gate-to-source, gate-to-drain or gate-to-bulk voltage of each device class
+and the largest lift of a p+ region over its pumped well. restart starts
+at the corner's lower threshold of the 4.5 V code, 4.477 to 4.488 V, with
+every bucket and driver output at 0 V. The stress bench lets vdd collapse
+from 1.45 V to 0 during a module read, with out at the stack-up equation's
+no-load voltage (5.70 V) and the load board's 20 kOhm discharge closing as
+the supply goes.
 
 The drawn module is 407 um by 222 um. Its bottom-plate ratios from the
 extraction are given below, parasitic capacitance of each bucket's lower
@@ -191,14 +222,14 @@ needs `--schematic --at extracted=0`, because inner node names differ.
 
 | Folder | Contents |
 |---|---|
-| ip/ | One block a file: bias, clkgen with flop, comparator, divider, lsdrv, phasegen, pump_module, boost_core that wires them, and boost_top, boost_core with ctrl |
+| ip/ | One block a file: bias, clkgen with flop, comparator, divider, lsdrv, phasegen, pump_module, rst_pulldown, boost_core that wires them, and boost_top, boost_core with ctrl |
 | layout/ | pump_module.tcl, the module drawn from the kit's generators, and the picture script |
 | rtl/ | ctrl.sv, the test-mode logic |
 | tb/ | ctrl's bench around the real-number model, its reset test, and logic.sh that runs both in Icarus |
 | flow/ | flow.sh with config.mk and ctrl.sdc for the stock OpenROAD flow, flow_figures.py, and ctrl_cosim.v for d_cosim |
 | model/ | boost_model.sv, the real-number model, its bench wrapper, and model_bench.py with load_line.py that fit it per corner |
 | benches/ | ngspice decks of the rows and the block benches, the warm start, the model bench's decks, and crossings.toml |
-| meas/ | bursts.py (whole burst cycles), warmstart.py (preset check) and testmode.py (monitor read) |
+| meas/ | bursts.py (whole burst cycles), warmstart.py (preset check), testmode.py (monitor read), stress.py (gate voltage and well forward bias) and rst_pin.py (rst_n at power-up) |
 | tests/ | pytest tests of the measurement, fitting and flow scripts, and faults/ with the planted bugs |
 | signoff/ | boost.limits.toml and pump_module.limits.toml (locked copies), boost.toml, pump_module.toml, pending |
 | doc/ | datasheet.rst with plot_datasheet.py and its curves, design_review.rst, design_notes.rst and the layout picture |
