@@ -224,7 +224,7 @@ schematics. Each row also gives the limit of the specification.
      - Source
    * - Output voltage
      - 20 uA, 2 nF
-     - 4.4906
+     - 4.4912
      - 4.4978
      - 4.5051
      - V
@@ -232,7 +232,7 @@ schematics. Each row also gives the limit of the specification.
      - regulate, extracted
    * - Output voltage, mismatch
      - 20 uA, 4 samples at each corner
-     - 4.4749
+     - 4.4748
      - 
      - 4.5266
      - V
@@ -240,9 +240,9 @@ schematics. Each row also gives the limit of the specification.
      - regulate, extracted
    * - Setting error, codes 0 to 7
      - 20 uA, tt_1v55_27c
-     - 0.022
+     - 0.023
      - 
-     - 0.116
+     - 0.122
      - %
      - 3
      - regulate, extracted
@@ -256,7 +256,7 @@ schematics. Each row also gives the limit of the specification.
      - regulate, extracted
    * - Efficiency
      - 20 uA
-     - 50.5
+     - 50.7
      - 56.8
      - 57.3
      - %
@@ -295,10 +295,10 @@ schematics. Each row also gives the limit of the specification.
      - 
      - model bench, extracted
    * - Start-up to 4.05 V
-     - 200 pF, no load
-     - 4.92
-     - 5.74
-     - 7.84
+     - 200 pF, no load, rst_n open
+     - 4.93
+     - 5.93
+     - 7.97
      - us
      - 15
      - startup, extracted
@@ -335,9 +335,9 @@ schematics. Each row also gives the limit of the specification.
      - 0.5
      - regulate, extracted
    * - Output 5 us after a restart
-     - out at 4.4 V, pumps discharged
-     - 4.478
-     - 4.502
+     - out at the lower threshold, pumps discharged
+     - 4.495
+     - 4.499
      - 4.509
      - V
      - 4.365 to 4.635
@@ -349,6 +349,14 @@ schematics. Each row also gives the limit of the specification.
      - 1.64
      - us
      - 5
+     - bias, schematic
+   * - Bias current
+     - into the comparator's mirror
+     - 158
+     - 211
+     - 287
+     - nA
+     - 100 to 400 (design)
      - bias, schematic
 
 Note that ngspice drops the temperature coefficient of res_xhigh_po, so
@@ -588,7 +596,8 @@ starts where step 1 leaves the part: out at 0 V, each stopped half at the
 levels that a discharge leaves, and the monitor lagging at 3 V/12. mon
 shares its charge with the tap's side of the string when the run's own
 mode 6 frame enables it, so 12 mon is 2.36 V when mode 1 takes effect.
-The results below are those of that run.
+The results below are those of that run in the last clean-clone sign-off
+run.
 
 .. list-table::
    :header-rows: 1
@@ -600,12 +609,12 @@ The results below are those of that run.
      - Limit
      - Source
    * - out, module 0 alone, no load, at the reads
-     - 5.446
+     - 5.445
      - V
      - 
      - testmode, extracted
    * - 12 mon from the three reads against out
-     - 0.25
+     - 0.19
      - %
      - at most 1
      - testmode, extracted
@@ -627,9 +636,9 @@ The results below are those of that run.
 
 The 1 GOhm input on the 1.07 MOhm tap reads 0.11% low, and the rest comes
 from the extrapolation, whose result moved by 0.16 points between two
-runs of this bench that differed only in the comparator's start state
-(0.09% and 0.25%). A single read at the third read's time would be 11.6%
-low. The module's output of 5.446 V at the reads lies 4.4% below the
+earlier runs of this bench that differed only in the comparator's start
+state (0.09% and 0.25%). A single read at the third read's time would be
+11.6% low. The module's output of 5.445 V at the reads lies 4.4% below the
 stack-up equation with a = 0.009. In a run of the same bench continued to
 80 us, out rose to 5.484 V 22 us after mode 1 and stayed there (design
 note 65), so the read of step 3 lies up to 0.9% below that later level.

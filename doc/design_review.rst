@@ -63,7 +63,7 @@ it.
        stage in clkgen (about 62 ns), and a speed-up capacitor from out to
        the tap.
      - regulate at every corner and sample, 24.5 to 42.0 mV at the five
-       corners and 23.9 to 41.9 mV over the 20 samples in the sign-off
+       corners and 23.9 to 45.5 mV over the 20 samples in the sign-off
        run (ripple_2n, extracted). comparator_block prints both ramp delays.
    * - 5
      - Divider current at ff, 105 C. ngspice drops the temperature
@@ -100,8 +100,9 @@ it.
      - Blocks testmode_monitor
      - The monitor has its own out/12 tap, and the tester input is 1 GOhm
        and 10 pF.
-     - testmode at tt_1v55_27c loads mon with 1 GOhm and 10 pF and reads
-       12 times mon within 0.26% of out (testmode_monitor). Every bench of
+     - testmode at tt_1v55_27c models and the 1.45 V test supply loads
+       mon with 1 GOhm and 10 pF and reads 12 times mon within 0.19% of
+       out (testmode_monitor). Every bench of
        the core loads mon the same way.
    * - 9
      - CI time. About 57 transistor runs, and an idle burst cycle of up to
@@ -113,10 +114,9 @@ it.
        one device each, saved nodes only, and KLU. Device bypass is off,
        because it made the tap wrong (design note 37).
      - The CPU time of every bench at tt and the sum of the sign-off run
-       are in the README: 163.6 CPU-minutes for the whole sign-off run
-       with the model, testmode, logic and flow benches and four planted
-       faults, within the 180 that CI allows, and 104.0 for the core's
-       benches alone in the run before. The regulate deck keeps the
+       are in the README: 150.3 CPU-minutes for the whole sign-off run
+       with the model, testmode, logic, flow, rst_pin and stress benches
+       and six planted faults, within the 180 that CI allows. The regulate deck keeps the
        default trtol despite its XSPICE counter (design note 42).
 
 2. Second Review
@@ -152,11 +152,12 @@ the run that covers it.
        stays charged, and a rectifier gate far below out conducts backwards
        and drains out.
      - A module that fails here meets every other row
-     - The restart bench holds out at 4.4 V into 2 nF with every bucket
-       plate and driver output at 0 V in its operating point, with the
-       supply on. Row restart_4v4 needs out back within 3% of 4.5 V after
-       5 us at every corner. Out dips to 4.366 V and recovers to
-       4.478 to 4.509 V (extracted, sign-off run).
+     - The restart bench holds out at the corner's lower threshold of the
+       4.5 V code (4.477 to 4.488 V) into 2 nF with every bucket plate and
+       driver output at 0 V in its operating point, with the supply on.
+       Row restart_4v4 needs out back within 3% of 4.5 V after 5 us at
+       every corner. Out recovers to 4.495 to 4.509 V (extracted,
+       sign-off run).
      - restart at every corner (restart_4v4), and the restart module of
        pump_block for gate oxide (section 6).
    * - 3
@@ -166,11 +167,11 @@ the run that covers it.
      - meas/testmode.py fails a run unless mode 6 took out below 3 V
        first, module 0 stays selected alone with ck0 toggling, and out
        settles within 5% of the stack-up V_NL of the run's own supply
-       (6.09 V at 1.55 V). Its tests include a closed loop and a dead
-       module, which must fail.
-     - testmode at tt_1v55_27c: out 5.861 V, 99 edges on ck0, none on
-       the other modules (testmode_isolation), 12 times mon within 0.26%
-       of out.
+       (5.70 V at the 1.45 V test supply). Its tests include a closed
+       loop and a dead module, which must fail.
+     - testmode at tt_1v55_27c models and 1.45 V: out 5.445 V, 69 edges
+       on ck0, none on the other modules (testmode_isolation), 12 times
+       mon within 0.19% of out.
 
 3. Review of the Changes After the First Landing
 ------------------------------------------------
@@ -208,19 +209,21 @@ and the run that covers it.
    * - 11
      - The bench table did not fit its own cap of 180 CPU-minutes.
      - CI over its limit on 2 cores
-     - The runs above, and the faults aimed at bias (five runs of a
-       second each), at LVS, at startup_1u (the model bench at the two
-       slow corners) and at logic_bench (one Icarus run).
-     - The README's CPU table: 163.6 CPU-minutes in the last clean-clone
+     - The runs above, and the faults aimed at bias (two faults of five
+       runs of a second each), at the rst_n pin bench (five runs of a few
+       seconds), at LVS, at startup_1u (the model bench at the two slow
+       corners) and at logic_bench (one Icarus run). The seven extra-code
+       regulate runs end after one whole cycle (finding 26).
+     - The README's CPU table: 150.3 CPU-minutes in the last clean-clone
        run for the whole sign-off run, within the 180 of the cap. The
-       longest run is testmode, 10.0 minutes.
+       longest run is testmode, 7.2 minutes.
    * - 12
      - The testmode read is slow, about 40 us after out settles.
      - testmode_monitor hits the run's time-out
-     - The testmode run starts as another module's read ends (out at
-       4 vdd, mon at a twelfth of it) and reads 25 us after module 0 is
-       selected, when the monitor's remaining tail, taken from three read
-       windows, is 0.18%. The run takes about 9.6 CPU-minutes.
+     - The testmode run starts where a discharge leaves the part and
+       reads three times, 9, 13 and 17 us after module 0 is selected,
+       with the monitor's single-pole settling extrapolated from them
+       (section 8, finding 17). The run takes 7.2 minutes.
      - testmode at tt_1v55_27c (testmode_monitor).
    * - 13
      - The glitch count could not see a plateau at 0.7 V, because it
@@ -231,7 +234,7 @@ and the run that covers it.
        of vdd that misses the other level within 10 ns and every rise
        within 1 us of a fall. Rows pump_on_edge and pump_on_glitches hold
        them at 10 ns and 0.
-     - regulate at every corner and sample: 1.75 to 4.07 ns, which is
+     - regulate at every corner and sample: 1.95 to 4.07 ns, which is
        the time step that crosses the edge (design note 42), and no
        glitch in the sign-off run (extracted module). A bursts.py test
        with the 0.7 V plateau for 170 ns at 1.65 V counts it.
@@ -272,7 +275,7 @@ run. The table gives each with its fix and the run that covers it.
        the loop's first burst, which the speed-up network without memory
        makes steady (design notes 21, 25, 38 and 41).
      - regulate at every corner and sample, 24.5 to 42.0 mV at the five
-       corners and 23.9 to 41.9 mV over the 20 samples (sign-off run).
+       corners and 23.9 to 45.5 mV over the 20 samples (sign-off run).
    * - R2
      - pump_on was no clean logic edge: a plateau near 0.7 V for 170 ns and
        a step at 0.75 V on the falling edge at ff_1v65_105c, and chatter
@@ -488,8 +491,17 @@ stress, with the fix taken and the run that covers it.
        vdd falls to 0, so the rectifier, charge-switch and bleed oxides
        see out itself, above the 5.5 V rating of g5v0d10v5.
      - Oxide overstress in silicon during test
-     - STRESS15
-     - STRESSRUN15
+     - Module reads are made at the 1.45 V test supply, and the load board
+       closes a 20 kOhm path from out in mode 6 and whenever it removes
+       the supply. The datasheet gives the absolute maximum ratings (out -
+       vdd at most 5.5 V, out with vdd at 0 V at most 5.5 V except for at
+       most 4 us of that discharge) and the test conditions.
+     - stress at every corner (extracted module, schematic divider): vdd
+       falls from 1.45 V to 0 during a read of module 0 with out at
+       5.698 V. Oxide over 5.5 V for 2.13 to 3.04 us (row stress_oxide_time,
+       at most 4 us), g5v0d10v5 gates at most 5.76 V
+       (stress_g5_peak) and 1.8 V gates at most 1.61 V
+       (stress_lv_gate).
    * - 16
      - No power-on state. rst_n passes a plain buffer with no pull, so
        ctrl's seven output flops power up in any of 128 states, one of
@@ -500,13 +512,28 @@ stress, with the fix taken and the run that covers it.
        at 1.65 V and 105 C with the kit's tc put back. The datasheet's pin
        table and application note say that rst_n is low or open until vdd
        is in range, and never tied high.
-     - STARTUP16
+     - startup at every corner on boost_top with rst_n open (extracted
+       module, routed ctrl in Icarus): rst_n and its buffer's output stay
+       at 35.8 to 43.8% of the buffer's threshold and ctrl's outputs never
+       leave mode 0 (rows startup_rst_level and startup_mode). rst_pin at
+       every corner: pull-down current 22.7 to 42.0 nA with the pin driven
+       high (rst_pulldown_current, at most 50 nA).
    * - 17
      - The testmode read starts at its own answer (mon preset at the read's
        level), and the model's mon follows out at once.
      - testmode_monitor passes a read that misses 1% on the real sequence
-     - READ17
-     - READRUN17
+     - The run starts where a discharge leaves the part (out at 0 V, 12 mon
+       at 3 V), at the 1.45 V test supply, sends mode 6 and mode 1 through
+       ctrl, and reads three times at 9, 13 and 17 us after mode 1 with
+       the monitor's single-pole settling extrapolated from the reads.
+       The model's mon settles towards v/12 through the tap's 1.07 MOhm
+       into the tester's 10 pF, and the logic bench reads every module
+       the same way.
+     - testmode at tt_1v55_27c models and 1.45 V (extracted module, routed
+       ctrl in Icarus): 12 mon within 0.19% of out, where a single read
+       at 17 us would be 11.6% low, and no edge on the other modules.
+       logic: the weak module after the strong one reads 5.175 V against
+       its 5.2 V, failures 0.
    * - 18
      - Stress is checked by hand only, and the restart starts at 4.4 V
        where a real restart begins at the lower threshold of the 4.5 V
@@ -521,7 +548,10 @@ stress, with the fix taken and the run that covers it.
        stack rails sagging in the non-overlap gap, not from the order of
        the bottom switches, and three attempts did not bring it below
        0.3 V (design note 52).
-     - STRESSRUN18
+     - regulate and restart at every corner, forced at the slow corners
+       (extracted module): g5v0d10v5 gates at most 4.70 V, 1.8 V gates at
+       most 1.83 V (restart at ff_1v65_m40c). Forward bias 0.82 to
+       1.03 V against 0.3 V, on the pending list with its attempts.
    * - 19
      - bias_startup cannot fail for a reference that never starts, because
        the settling time has no floor on the final current.
@@ -531,7 +561,11 @@ stress, with the fix taken and the run that covers it.
        deck prints ifinal_na, held by row bias_current. A planted fault
        (tests/faults/bias_no_startup.patch) leaves the start-up injector
        out.
-     - BIAS19
+     - bias at every corner: settle_us 1.22 to 1.64 us and ifinal_na 158
+       to 287 nA (bias_startup, bias_current). With the start-up injector
+       removed the reference stays at picoamperes and settle_us reads
+       20 us at every corner, and the older pull-down fault still fails
+       every corner (sign-off run, faults).
    * - 25
      - The test-supply rule rested on the open V_NL shortfall. A module
        repaired to eq. (1) reaches 5.70 V at 1.45 V, and a supply collapse
@@ -540,7 +574,7 @@ stress, with the fix taken and the run that covers it.
      - The stress bench starts at eq. (1)'s V_NL, 5.698 V, not at the
        module's own, and the datasheet states the rating with the
        discharge time that the bench shows.
-     - STRESSRUN25
+     - stress at every corner, as for finding 15.
    * - 27
      - The startup bench could not fail for the pull-down, because at
        t = 0 the buffer outputs 0 and the logic resets whatever the pin
@@ -551,4 +585,10 @@ stress, with the fix taken and the run that covers it.
        bench judges the pin through the ramp, with 5 nA of leakage from
        vdd, and after a driver lets go of it. A planted fault
        (tests/faults/rst_pulldown_open.patch) opens the string.
-     - RSTPIN27
+     - rst_pin at every corner (schematic pull-down, kit buffers): the open
+       pin stays at 35.8 to 51.3% of the buffer's threshold through the
+       ramp, 30.3 to 60.7% with 5 nA of leakage and 39.8 to 67.4% after
+       the driver lets go. With the string opened (planted fault) the
+       release level reads 212 to 234% and fails at every corner (sign-off
+       run, faults). On a copy of startup with rst_n tied high the pin read
+       222% while ctrl's outputs still showed mode 0 (design note 61).

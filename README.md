@@ -34,30 +34,40 @@ specification's and sit at the 4.5 V code unless a code is given.
 
 | Row | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
-| codes_tt, each code against its setting | at most 3% | 0.022 to 0.116% | extracted pump module | regulate, tt_1v55_27c, codes 0 to 7 |
-| vout_20u, output at 20 uA | 4.365 to 4.635 V | 4.4906 to 4.5051 V | extracted pump module | regulate, five corners |
-| vout_20u_mismatch | 4.365 to 4.635 V | 4.4749 to 4.5266 V, 20 of 20 samples | extracted pump module | regulate, four fixed-seed samples at each corner |
+| codes_tt, each code against its setting | at most 3% | 0.023 to 0.122% | extracted pump module | regulate, tt_1v55_27c, codes 0 to 7 (codes 0 to 6 over one whole cycle) |
+| vout_20u, output at 20 uA | 4.365 to 4.635 V | 4.4912 to 4.5051 V | extracted pump module | regulate, five corners |
+| vout_20u_mismatch | 4.365 to 4.635 V | 4.4748 to 4.5266 V, 20 of 20 samples | extracted pump module | regulate, four fixed-seed samples at each corner |
 | load_4v4, load at 4.4 V, forced on | at least 40 uA | 75.7 to 80.5 uA | extracted pump module | forced, ss_1v45_m40c and ss_1v45_105c |
 | module_load_4v4, one module at 4.4 V | at least 10 uA | 19.5 to 20.2 uA | extracted module | module, ss_1v45_m40c and ss_1v45_105c |
-| efficiency_20u | at least 20% | 50.5 to 57.3% | extracted pump module | regulate, five corners |
-| ripple_2n, 20 uA into 2 nF | at most 80 mV | 24.5 to 42.0 mV, samples 23.9 to 41.9 mV | extracted pump module | regulate, five corners and 20 samples |
+| efficiency_20u | at least 20% | 50.7 to 57.3% | extracted pump module | regulate, five corners |
+| ripple_2n, 20 uA into 2 nF | at most 80 mV | 24.5 to 42.0 mV, samples 23.9 to 45.5 mV | extracted pump module | regulate, five corners and 20 samples |
 | divider_current, tc put back | at most 0.5 uA | 0.236 to 0.455 uA | extracted pump module | regulate, five corners |
-| startup_200p, 0 V to 4.05 V | at most 15 us | 4.92 to 7.84 us | extracted pump module | startup, five corners |
+| startup_200p, 0 V to 4.05 V | at most 15 us | 4.93 to 7.97 us | extracted pump module, routed ctrl in Icarus | startup, boost_top with rst_n open, five corners |
 | idle_current, no load | at most 10 uA | 4.35 uA | extracted pump module | idle, tt_1v55_27c |
 | bias_startup | at most 5 us | 1.22 to 1.64 us | schematic | bias, five corners |
-| restart_4v4 (project row), out 5 us after a restart | 4.365 to 4.635 V | 4.478 to 4.509 V | extracted pump module | restart, five corners |
-| pump_on_edge (project row) | at most 10 ns | 1.75 to 4.07 ns, samples 2.82 to 4.07 ns (bounded by the time step, below) | extracted pump module | regulate, five corners and 20 samples |
+| restart_4v4 (project row), out 5 us after a restart from the lower threshold | 4.365 to 4.635 V | 4.495 to 4.509 V | extracted pump module | restart, five corners |
+| pump_on_edge (project row) | at most 10 ns | 4.04 to 4.07 ns, samples 1.95 to 4.07 ns (bounded by the time step, below) | extracted pump module | regulate, five corners and 20 samples |
 | pump_on_glitches (project row) | 0 | 0, samples 0 | extracted pump module | regulate, five corners and 20 samples |
 | startup_1u, 0 V to 4.05 V into 1 uF | at most 50 ms | 25.8 and 24.7 ms | model fitted to the extracted module | model, ss_1v45_m40c and ss_1v45_105c |
 | model_agreement, out at 30 uA forced on | at most 50 mV | 17.2 to 30.6 mV | model against the extracted pump module | model, five corners |
 | vnl_equation, module V_NL against the stack-up equation | at most 5% | 3.66 to 5.07% (not met at ss_1v45_105c; pending list) | extracted module | model, five corners |
 | req_equation, module Req over 3/(f C) | 0.8 to 1.5 | 0.900 to 0.963 | extracted module | model, five corners |
-| testmode_monitor, 12 mon against out | at most 1% | 0.26% | extracted pump module, routed ctrl in Icarus | testmode, tt_1v55_27c |
-| testmode_isolation, edges on the other modules | 0 | 0 | extracted pump module, routed ctrl in Icarus | testmode, tt_1v55_27c |
+| testmode_monitor, 12 mon against out | at most 1% | 0.19% | extracted pump module, routed ctrl in Icarus | testmode, tt_1v55_27c models at the 1.45 V test supply |
+| testmode_isolation, edges on the other modules | 0 | 0 | extracted pump module, routed ctrl in Icarus | testmode, tt_1v55_27c models at the 1.45 V test supply |
 | logic_bench, failed checks | 0 | 0 | ctrl RTL around the model | logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | ctrl RTL | logic |
 | flow_setup, flow_hold, worst slack at slow and fast, 5% derate | at least 0 ns | 45.55 ns setup, 0.135 ns hold | routed ctrl | flow |
 | flow_route, routing violations | 0 | 0 | routed ctrl | flow |
+| bias_current (project row), final current of the reference | 100 to 400 nA | 158 to 287 nA | schematic | bias, five corners |
+| startup_rst_level (project row), rst_n and its buffer's output over the buffer's threshold | at most 100% | 35.8 to 43.8% | extracted pump module, routed ctrl in Icarus | startup, five corners |
+| startup_mode (project row), ctrl outputs out of mode 0 | 0 | 0 | extracted pump module, routed ctrl in Icarus | startup, five corners |
+| rst_ramp_level, rst_leak_level, rst_release_level (project rows), open rst_n over the buffer's threshold | at most 100% | 35.8 to 51.3%, 30.3 to 60.7%, 39.8 to 67.4% | schematic | rst_pin, five corners |
+| rst_pulldown_current (project row), rst_n driven high | at most 50 nA | 22.7 to 42.0 nA | schematic | rst_pin, five corners |
+| regulate_g5_gate, restart_g5_gate, forced_g5_gate (project rows) | at most 5.5 V | 4.12 to 4.70 V, 4.11 to 4.67 V, 4.14 to 4.20 V | extracted pump module | regulate, restart (five corners), forced (slow corners) |
+| regulate_lv_gate, restart_lv_gate, forced_lv_gate (project rows) | at most 1.95 V | 1.54 to 1.75 V, 1.57 to 1.83 V, 1.57 to 1.58 V | extracted pump module | regulate, restart, forced |
+| regulate_well_forward, restart_well_forward, forced_well_forward (project rows) | at most 0.3 V | 0.82 to 1.02 V, 0.83 to 1.03 V, 0.83 to 1.03 V (not met; pending list) | extracted pump module | regulate, restart, forced |
+| stress_oxide_time (project row), oxide over 5.5 V after vdd collapses in a module read | at most 4 us | 2.13 to 3.04 us | extracted module, schematic divider | stress, five corners at 1.45 V |
+| stress_g5_peak, stress_lv_gate (project rows) | at most 5.9 V, 1.95 V | 5.68 to 5.76 V, 1.56 to 1.61 V | extracted module, schematic divider | stress, five corners at 1.45 V |
 | load_4v4_stretch | at least 60 uA | 75.7 to 80.5 uA | extracted pump module | forced, slow corners |
 | ripple_2n_stretch | at most 30 mV | 24.5 to 42.0 mV (not met at tt_1v55_27c, 30.6 mV, and both ff corners; pending list) | extracted pump module | regulate, five corners |
 | efficiency_equation (stretch), pump efficiency at 30 uA against the stack-up equation | at most 5 points | 20.1 to 27.3 points (not met; pending list) | extracted module | model, five corners |
@@ -162,27 +172,27 @@ run on 8 cores.
 
 | Bench | Simulated time | One run | Runs and time in all |
 |---|---|---|---|
-| regulate | from a pause to 0.6 us after the loop's third burst start (one burst more where the run opens with one), 8.8 to 13.3 us | 173 s | 33 runs, 98.3 min |
-| startup | to t90, 4.9 to 7.8 us | 131 s | 5 runs, 13.6 min |
-| restart | 5 us | 131 s | 5 runs, 10.6 min |
-| forced | 5 us | 178 s at ss_1v45_m40c | 2 runs, 5.8 min |
-| idle | 9 us | 120 s | 1 run, 2.0 min |
-| bias | 20 us | about 1 s | 5 runs, and 5 more for the planted fault |
-| model | 12 or more one-module holds of 2.5 us, a 3 us forced core run and the model in Icarus | 170 s | 5 runs, 14.8 min, and 2 more for the planted fault |
-| testmode | 27 us, the two frames with the discharge, then 25 us of read | 602 s | 1 run, 10.0 min |
+| regulate | from a pause to 0.6 us after the loop's third burst start (one burst more where the run opens with one), 8.8 to 13.3 us; codes 0 to 6 to the second | 161 s, 95 to 109 s for codes 0 to 6 | 33 runs, 90.0 min |
+| startup | boost_top from 0 V to the loop's first stop near the setting, 6.3 to 10.9 us | 203 s | 5 runs, 18.8 min |
+| restart | 5 us | 79 s | 5 runs, 7.3 min |
+| forced | 5 us | 172 s at ss_1v45_m40c | 2 runs, 5.7 min |
+| idle | 9 us | 118 s | 1 run, 2.0 min |
+| bias | 20 us | about 1 s | 5 runs, and 10 more for the two planted faults |
+| rst_pin | 74 us, pin bench alone | 6 s | 5 runs, 0.5 min, and 5 more for the planted fault |
+| stress | 6 us, one module and the divider | 10 s | 5 runs, 0.8 min |
+| model | 12 or more one-module holds of 2.5 us, a 3 us forced core run and the model in Icarus | 160 s | 5 runs, 13.9 min, and 2 more for the planted fault |
+| testmode | 19 us, the two frames and 17 us of read | 430 s | 1 run, 7.2 min |
 | logic | Icarus, RTL | 4 s | 1 run, and 1 more for the planted fault |
 | flow | reads the reports of `make flow`, which takes about 2.7 minutes before the sign-off | under 1 s | 1 run |
 | module | 8 us, one module | 6 s at ss_1v45_m40c | 2 runs, 0.2 min |
 
 Each time is the elapsed time of the run in that sign-off, where every
 ngspice run has one thread and at most eight run at once, so it stands for
-the run's CPU time. The whole `.ci/run` took 163.6 CPU-minutes (User time
-of `/usr/bin/time -v`, clean clone of revision 80d33a1, empty HOME) and
-32.6 minutes on 8 cores, within the 180 that a 2-core CI machine allows.
-The core's benches took 104.0 CPU-minutes in the clean-clone run of
-revision fce169e, and their runs took about a quarter longer in this one,
-which ran the model, testmode and flow work beside them. No run took more
-than 10.0 minutes (testmode, 602 s).
+the run's CPU time. The whole `.ci/run` took 150.3 CPU-minutes (User time
+of `/usr/bin/time -v`, clean clone of revision d8091be, empty HOME) and
+30.9 minutes on 8 cores, within the 180 that a 2-core CI machine allows.
+The five planted faults of the boost configuration took 4.2 minutes on 8
+cores. No run took more than 7.2 minutes (testmode, 430 s).
 
 The regulate deck keeps ngspice's default trtol of 7, which ngspice would
 otherwise cut to 1 for the whole circuit because the deck's burst counter
