@@ -3,11 +3,10 @@
 *----------------------------------------------------------------------
 .subckt pump_module vdd vss ck out
 
-* Gate oxide is checked by the pump_block testbench. It takes the largest
-* gate-to-source, gate-to-drain and gate-to-bulk voltage of every device in
-* four modules (out held at 4.4 V, no load from 0 V, restart with out at
-* 4.4 V and discharged buckets, bursts into 20 uA) against the kit's
-* ratings, 5.5 V for g5v0d10v5 and 1.95 V for 1.8 V devices.
+* Gate oxide and well forward bias are judged by meas/stress.py in the
+* regulate, restart, forced and stress runs against the kit's ratings,
+* 5.5 V for g5v0d10v5 and 1.95 V for 1.8 V devices, and 0.3 V of forward
+* bias on a pumped well.
 
 * phase generator
 * charge_a rises after nstack_b falls, and charge_b after nstack_a
