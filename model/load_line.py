@@ -165,6 +165,23 @@ def req_equation(bucket, rate=TRANSFER_RATE):
     return 3.0 / (rate * bucket)
 
 
+def efficiency_equation(vout, vnl, vdd):
+    """Efficiency of a stack-up pump at vout from its no-load voltage.
+
+    eta = Vout (V_NL - Vout) / (4 VDD (4 VDD - Vout)), eq. (7) of "A
+    1.5-to-5 V Converter for a Battery-Powered Activity-Dependent
+    Intracortical Microstimulation SoC", section III.
+    """
+    for value in (vout, vnl, vdd):
+        if not math.isfinite(value):
+            raise FitError("efficiency needs finite voltages")
+    if vdd <= 0 or vout <= 0:
+        raise FitError("efficiency needs a positive output and supply")
+    if not vout < vnl < 4 * vdd or vout >= 4 * vdd:
+        raise FitError(f"the output {vout:.3f} V must lie below V_NL {vnl:.3f} V, itself below 4 VDD {4 * vdd:.3f} V")
+    return vout * (vnl - vout) / (4 * vdd * (4 * vdd - vout))
+
+
 def stackup_efficiency(vout, iout, vdd, alpha, bucket, rate=TRANSFER_RATE):
     """Efficiency of one module from charge accounting over a transfer.
 

@@ -240,14 +240,17 @@ def fit(vdd, found, runs):
     line = load_line.fit_load_line([(volts[m], runs["current"][m]) for m in runs["fits"]], MODULE_LOAD)
     gains = load_line.low_out_gains({volts[m]: runs["current"][m] for m in HOLDS}, line)
 
-    # efficiency of the module against the equation at the module load
+    # efficiency at the module load, against eq. (7) with the fitted V_NL
+    # at the measured output, and against the bench's charge accounting
     efficiency = [(runs["current"][m], volts[m] * runs["current"][m] / (vdd * runs["supply"][m])) for m in runs["fits"]]
     eta = load_line.interpolate_at(efficiency, MODULE_LOAD)
-    eta_equation = load_line.stackup_efficiency(line.volts(MODULE_LOAD), MODULE_LOAD, vdd, alpha, bucket)
+    vout = load_line.interpolate_at([(runs["current"][m], volts[m]) for m in runs["fits"]], MODULE_LOAD)
+    eta_equation = load_line.efficiency_equation(vout, line.vnl, vdd)
+    eta_charge = load_line.stackup_efficiency(vout, MODULE_LOAD, vdd, alpha, bucket)
 
     return {"line": line, "gains": gains, "bucket": bucket, "alpha": alpha,
             "vnl_equation": load_line.vnl_equation(alpha, vdd), "req_equation": load_line.req_equation(bucket),
-            "eta": eta, "eta_equation": eta_equation,
+            "eta": eta, "eta_equation": eta_equation, "eta_charge": eta_charge, "eta_vout": vout,
             "v_line": min(v for v, _ in line.points)}
 
 
@@ -380,6 +383,9 @@ def bench():
         ("v_line_v", model["v_line"], 4),
         ("eta_pct", model["eta"] * 100, 4),
         ("eta_eq_pct", model["eta_equation"] * 100, 4),
+        ("eta_vout_v", model["eta_vout"], 5),
+        ("eta_charge_pct", model["eta_charge"] * 100, 4),
+        ("eta_charge_gap_pts", abs(model["eta"] - model["eta_charge"]) * 100, 3),
         ("vout30_model_v", modelled, 5),
         ("vout30_tran_v", transistors, 5),
         ("vout30_mean_tran_v", core["mean_v"], 5),

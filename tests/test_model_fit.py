@@ -116,6 +116,22 @@ def test_req_equation():
     assert load_line.req_equation(14.5e-12) == pytest.approx(3 / (4e6 * 14.5e-12))
 
 
+def test_efficiency_equation():
+    # by hand: 4.5 (5.8 - 4.5) / (4 1.55 (6.2 - 4.5)) = 5.85 / 10.54
+    assert load_line.efficiency_equation(4.5, 5.8, 1.55) == pytest.approx(5.85 / 10.54, rel=1e-9)
+    # an ideal pump, V_NL = 4 VDD, gives out over four times the supply
+    assert load_line.efficiency_equation(5.0, 5.999999, 1.5) == pytest.approx(5.0 / 6.0, rel=1e-5)
+    # the loss grows as out nears V_NL
+    assert load_line.efficiency_equation(5.6, 5.8, 1.55) < load_line.efficiency_equation(5.0, 5.8, 1.55)
+
+
+@pytest.mark.parametrize("vout, vnl, vdd", [(5.9, 5.8, 1.55), (4.5, 6.3, 1.55), (4.5, 5.8, 0.0),
+                                            (float("nan"), 5.8, 1.55), (4.5, float("inf"), 1.55)])
+def test_efficiency_equation_refuses_an_impossible_point(vout, vnl, vdd):
+    with pytest.raises(load_line.FitError):
+        load_line.efficiency_equation(vout, vnl, vdd)
+
+
 def test_stackup_efficiency():
     # no parasitic: out over four times the supply
     assert load_line.stackup_efficiency(5.2, 7.5e-6, 1.45, 0.0, 14.5e-12) == pytest.approx(5.2 / 5.8)
