@@ -9,7 +9,9 @@
 * bias on a pumped well.
 
 * phase generator
-* charge_a rises after nstack_b falls, and charge_b after nstack_a
+* At each clock edge the charging half ends its charge phase and stacks,
+* and only then does the other half leave stack-up and charge, so a half
+* never floats while its rectifier's gate (the other half's t3) is low.
 xphase vdd vss ck charge_a nstack_b charge_b nstack_a phasegen
 
 *======================================================================

@@ -220,7 +220,7 @@ load phasegen
 fet ckn    n1   0.5   0.15  1   1.1    0     up
 fet n1na   n1   0.42  0.15  1   4.6    0     up
 fet n1nb   n1   0.42  0.15  1   8.1    0     up
-fet e11n   n1   0.42  3     1   13.1   0     up
+fet e11n   n1   0.42  2     1   13.1   0     up
 fet e12n   n1   0.42  1     1   18.5   0     up
 fet b1bn   n1   1     0.15  1   22.5   0     up
 fet d11n   n1   0.42  3     1   27.5   0     up
@@ -233,17 +233,18 @@ fet n1pb   p1   1     0.15  1   8.1    11.5  dn
 fet e11p   p1   0.42  3     1   13.1   11.5  dn
 fet e12p   p1   0.42  1     1   18.5   11.5  dn
 fet b1bp   p1   2     0.15  1   22.5   11.5  dn
-fet d11p   p1   0.42  3     1   27.5   11.5  dn
+fet d11p   p1   0.42  0.5   1   27.5   11.5  dn
 fet d12p   p1   0.42  1     1   32.9   11.5  dn
 fet d13p   p1   1     0.15  1   36.9   11.5  dn
 fet b1p    p1   4     0.15  1   40.4   11.5  dn
 #   name   w    l    nx  ny  x      y
-mim e11c   7    7    1   1   16.9   -6.0
-mim d11c   5    5    1   1   31.6   -5.0
+mim e11c   6    6    1   1   16.9   -5.5
+mim d11c   19.7 7.3  1   1   34.6   -6.15
 
 #   track  net   y
 track ckb  ckb   4.0
 track n1   n1    4.0
+track n1d  n1    3.2
 track e12  e12   4.0
 track d12  d12   4.0
 track n1s  n1s   4.8
@@ -262,7 +263,7 @@ pins  n1nb        0         {1 n1}                     p2
 pins  e11n        0         {1 e11}                    n1
 pins  e12n        0         {1 e12}                    e11
 pins  b1bn        0         {1 p1b}                    e12
-pins  d11n        0         {1 d11}                    e12
+pins  d11n        0         {1 d11}                    n1d
 pins  d12n        0         {1 d12}                    d11
 pins  d13n        0         {1 d13}                    d12
 pins  b1n         0         {1 p1}                     d13
@@ -272,13 +273,15 @@ pins  n1pb        {}        {0 n1s 1 n1}               p2
 pins  e11p        0         {1 e11}                    n1
 pins  e12p        0         {1 e12}                    e11
 pins  b1bp        0         {1 p1b}                    e12
-pins  d11p        0         {1 d11}                    e12
+pins  d11p        0         {1 d11}                    n1d
 pins  d12p        0         {1 d12}                    d11
 pins  d13p        0         {1 d13}                    d12
 pins  b1p         0         {1 p1}                     d13
 rail 0     -0.8  41.9
 rail 11.5  -0.3  41.9
 tx ck -1.5; tx ck -1.0; tx p2 2.5; tx p1 42.5; tx p1b 23.5; tx e11 15.6; tx d11 30.6
+# n1 steps down a track to reach the charge delay past e12
+tx n1d 11.505;  vw metal3 11.505 3.2 4.0
 tracks
 check phasegen_1
 
@@ -289,7 +292,7 @@ set M -1; set OX 41.5
 #   name   kind wf    l     nf  x      rail  face
 fet n2na   n1   0.42  0.15  1   4.6    25.0  dn
 fet n2nb   n1   0.42  0.15  1   8.1    25.0  dn
-fet e21n   n1   0.42  3     1   13.1   25.0  dn
+fet e21n   n1   0.42  2     1   13.1   25.0  dn
 fet e22n   n1   0.42  1     1   18.5   25.0  dn
 fet b2bn   n1   1     0.15  1   22.5   25.0  dn
 fet d21n   n1   0.42  3     1   27.5   25.0  dn
@@ -301,16 +304,17 @@ fet n2pb   p1   1     0.15  1   8.1    13.4  up
 fet e21p   p1   0.42  3     1   13.1   13.4  up
 fet e22p   p1   0.42  1     1   18.5   13.4  up
 fet b2bp   p1   2     0.15  1   22.5   13.4  up
-fet d21p   p1   0.42  3     1   27.5   13.4  up
+fet d21p   p1   0.42  0.5   1   27.5   13.4  up
 fet d22p   p1   0.42  1     1   32.9   13.4  up
 fet d23p   p1   1     0.15  1   36.9   13.4  up
 fet b2p    p1   4     0.15  1   40.4   13.4  up
 #   name   w    l    nx  ny  x      y
-mim e21c   7    7    1   1   16.9   31.0
-mim d21c   5    5    1   1   31.6   30.0
+mim e21c   6    6    1   1   16.9   30.5
+mim d21c   19.7 7.3  1   1   34.6   31.15
 
 #   track  net   y
 track n2   n2    21.4
+track n2d  n2    22.2
 track e22  e22   21.4
 track d22  d22   21.4
 track n2s  n2s   20.6
@@ -328,7 +332,7 @@ pins  n2nb        0         {1 n2}                     p1x
 pins  e21n        0         {1 e21}                    n2
 pins  e22n        0         {1 e22}                    e21
 pins  b2bn        0         {1 p2b}                    e22
-pins  d21n        0         {1 d21}                    e22
+pins  d21n        0         {1 d21}                    n2d
 pins  d22n        0         {1 d22}                    d21
 pins  d23n        0         {1 d23}                    d22
 pins  b2n         0         {1 p2x}                    d23
@@ -337,13 +341,14 @@ pins  n2pb        {}        {0 n2s 1 n2}               p1x
 pins  e21p        0         {1 e21}                    n2
 pins  e22p        0         {1 e22}                    e21
 pins  b2bp        0         {1 p2b}                    e22
-pins  d21p        0         {1 d21}                    e22
+pins  d21p        0         {1 d21}                    n2d
 pins  d22p        0         {1 d22}                    d21
 pins  d23p        0         {1 d23}                    d22
 pins  b2p         0         {1 p2x}                    d23
 rail 25.0  2.5   42.3
 rail 13.4  -0.6  42.3
 tx ckx 42.5; tx p1x -1.0; tx p2x 39.0; tx p2b 23.5; tx e21 15.6; tx d21 30.6
+tx n2d 11.505;  vw metal3 11.505 21.4 22.2
 tracks
 check phasegen_2
 # cap bottom plates down to the vss rail
