@@ -801,3 +801,142 @@ edge that changes it.
 The saved nodes do not show what sets the first state apart. Neither the
 race nor the first state is mended (pending list). The read of the
 production test falls in the first state, up to 0.9% below the second.
+
+66. Output charge fed back into a floating stack
+------------------------------------------------
+
+The module bench for charge accounting (module_charge, run by hand)
+holds out of one extracted module at eq. (1)'s V_NL for the corner, puts
+a 0 V source on every MOS terminal on t1 to t3, b1 to b3, the wells, vdd
+and out, and integrates each over four whole periods that begin eight
+periods after the warm start. A charge taken from a stacked half costs
+out a third of itself on t1 (and b2), two thirds on t2 (and b3) and all
+of it on t3, and a charge taken from out or a well costs all of it at any
+time. The weighted sum of the paths matched the current drawn from out
+within 0.11 uA in every run below, so each path is given as a current at
+out.
+
+At tt_1v55_27c and at both slow corners the largest path was the
+rectifiers. As a half left stack-up, its rectifier's gate, the other
+half's t3, stayed near vdd for another 53 ns at tt_1v55_27c, because the
+other half ended its charge phase 31 ns after that and stacked 21 ns
+later still. The floating stack sagged while its stack drivers took
+their switching charge from t1 and t2 (note 52), and out refilled it
+through the open rectifier, 0.46 pC a period in each half. The table gives each path before and after the fix
+(module_charge, extracted module, uA at out).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12
+
+   * - Path
+     - tt_1v55_27c before
+     - tt_1v55_27c after
+     - ss_1v45_105c before
+     - ss_1v45_105c after
+   * - Rectifiers (rect_a, rect_b)
+     - 2.27
+     - 0.40
+     - 2.11
+     - 0.37
+   * - Charge drivers (drvc_a, drvc_b)
+     - 1.62
+     - 2.59
+     - 1.47
+     - 2.54
+   * - Parasitic capacitors of t1 to t3
+     - 1.16
+     - 1.08
+     - 1.09
+     - 1.02
+   * - Stack drivers (drv1, drv2)
+     - 0.94
+     - 0.95
+     - 0.94
+     - 0.93
+   * - Bucket switches (chg, stk, bot)
+     - 0.40
+     - 0.39
+     - 0.38
+     - 0.38
+   * - Well switches
+     - 0.05
+     - 0.05
+     - 0.05
+     - 0.05
+   * - Current drawn from out
+     - 6.37
+     - 5.48
+     - 5.95
+     - 5.30
+   * - Supply current
+     - 10.32
+     - 14.00
+     - 9.59
+     - 12.82
+
+At ss_1v45_m40c the current drawn from out was 5.16 uA before (1.56 uA
+of it in the rectifiers) and 4.94 uA after, so the module loses 0.79 uA
+more at 105 C than at -40 C before the fix and 0.36 uA after. Most of
+that difference was in the rectifiers, and leakage of the bucket
+switches added only 0.01 uA.
+
+The phase generator now ends a charge phase first and stacks its half
+7.7 to 15.6 ns later. The other half leaves stack-up 5.3 to 10.7 ns after
+that, while both rectifier gates are high, and its charge phase begins
+12.3 to 25.6 ns later (module_charge, extracted module, tt_1v55_27c,
+both slow corners and ff_1v65_m40c). The charge delay takes its input
+from the NOR output with an l = 3 pull-down and an l = 0.5 pull-up into
+300 fF, and the stack delay has an l = 2 pull-down into 72 fF, in the
+schematic and the drawn module alike. Each 300 fF capacitor costs about
+0.8 uA of supply, and the charge that a floating stack loses is now made
+up from the supply in the next charge phase, so the supply current at the
+no-load hold rose by 3.7 uA at tt_1v55_27c. The charge drivers now flip
+while the other half is stacked, which makes them the largest path. The
+crowbar current of the lsdrv output stage while its latch node rises is
+most of their rise. With out held at the fitted V_NL instead (5.425 V at
+ss_1v45_105c, after the fix) the module drew 0.20 uA from out, and its
+paths summed to 5.01 uA against the 5.10 uA that the fitted Req gives
+between the two holds.
+
+The gate-level gaps are smaller than before but hold the 3 ns of the
+pump module's switching rules (pump_block, extracted module). At
+ff_1v65_m40c every upper switch is off 4.52 ns before the bottom switch
+that would discharge its bucket turns on, against 11.31 ns before the
+fix, and 5.77 ns at ff_1v65_105c and 9.65 ns at ss_1v45_105c after it.
+The rectifiers now turn off 13.9 ns before their t3 falls below out at
+ff_1v65_m40c, against 4.9 ns before.
+
+In the last sign-off run vnl_eq_err_pct read 5.07% at ss_1v45_105c and
+3.66 to 4.51% at the other corners, 4.23% of them at tt_1v55_27c. The
+table gives the figures after the fix (model, extracted module), and the
+row is now met at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 14 14
+
+   * - Corner
+     - Fitted V_NL
+     - Eq. (1)
+     - vnl_eq_err_pct
+   * - tt_1v55_27c
+     - 5.865 V
+     - 6.095 V
+     - 3.77%
+   * - ss_1v45_m40c
+     - 5.468 V
+     - 5.689 V
+     - 3.89%
+   * - ss_1v45_105c
+     - 5.425 V
+     - 5.689 V
+     - 4.65%
+   * - ff_1v65_m40c
+     - 6.276 V
+     - 6.499 V
+     - 3.43%
+   * - ff_1v65_105c
+     - 6.252 V
+     - 6.499 V
+     - 3.80%
