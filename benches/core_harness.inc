@@ -1,7 +1,8 @@
 *----------------------------------------------------------------------
 * core_harness.inc  supply, clock, reference and control pins
 *----------------------------------------------------------------------
-.include $ROOT/ip/boost_core.spice
+* The deck includes boost_core ahead of this file, from ip/ or, for a
+* pair balance, the sensed copy in benches/.
 
 * defaults, a deck may override them after the include
 .param code      = 7

@@ -1,5 +1,6 @@
 * idle.sp  supply current while regulated with no load
 *----------------------------------------------------------------------
+.include $ROOT/ip/boost_core.spice
 .include $ROOT/benches/core_harness.inc
 .include $ROOT/benches/warm_start.inc
 

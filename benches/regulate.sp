@@ -1,5 +1,6 @@
 * regulate.sp  regulated output, ripple and efficiency at 20 uA
 *----------------------------------------------------------------------
+.include $ROOT/ip/boost_core.spice
 .include $ROOT/benches/core_harness.inc
 .include $ROOT/benches/stress_saves.inc
 .include $ROOT/benches/warm_start.inc

@@ -1,5 +1,6 @@
 * restart.sp  restart with out charged and the pumps discharged
 *----------------------------------------------------------------------
+.include $ROOT/ip/boost_core.spice
 .include $ROOT/benches/core_harness.inc
 .include $ROOT/benches/stress_saves.inc
 .include $ROOT/benches/clkgen_start.inc
