@@ -1,5 +1,6 @@
 * forced.sp  load at 4.4 V with the loop forced on
 *----------------------------------------------------------------------
+.include $ROOT/benches/sensed_core.inc
 .include $ROOT/benches/core_harness.inc
 .include $ROOT/benches/stress_saves.inc
 .include $ROOT/benches/warm_start.inc
@@ -14,15 +15,13 @@ cload out 0 200p
 .tran 5n 5u
 
 .control
-save v(out) i(vhold)
+save v(out) i(vhold) i(v.xcore.vsense0) i(v.xcore.vsense1) i(v.xcore.vsense2) i(v.xcore.vsense3)
 run
 set filetype = ascii
 write stress.raw
 
-* eight whole module periods of 500 ns, after two from the warm start
-meas tran iavg avg i(vhold) from=1u to=5u
-let load_ua = 1e6*iavg
-echo "load_ua = $&load_ua"
+* meas/pairs.py opens the window once the module pairs agree
+wrdata pairs.wave v(out) i(vhold) i(v.xcore.vsense0) i(v.xcore.vsense1) i(v.xcore.vsense2) i(v.xcore.vsense3)
 
 wrdata start.wave v(out) v(nstack) v(xcore.xpm0.t3_a) v(nstack) v(xcore.xpm1.t2_a) v(nmiddle)
 + v(xcore.xpm2.t1_a) v(ncharge) v(xcore.xpm3.t3_b) v(nstack) v(xcore.ck0) v(nzero) v(xcore.ck2) v(ncharge)
