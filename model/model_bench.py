@@ -17,6 +17,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "meas"))
 import load_line  # noqa: E402
 from load_line import FitError  # noqa: E402
+import pairs  # noqa: E402
 import warmstart  # noqa: E402
 
 # load of the agreement check and of one module there
@@ -36,8 +37,10 @@ MODULE_RUNS = (2.5e-6, 5e-6)
 SETTLE_SHARE, SETTLE_FLOOR = 0.03, 0.2e-6
 RAMP_SLOPE = 1e6
 
-# forced core run: four periods after two, first and last period
-CORE_FROM, CORE_TO, PERIOD = 1e-6, 3e-6, 500e-9
+# forced core run: the window opens at 0.5 us at the earliest, once the
+# module pairs agree, and holds at least three whole periods to 2.5 us
+CORE_FROM, CORE_TO, PERIOD = 0.5e-6, 2.5e-6, 500e-9
+CORE_LEAST = 3
 CORE_CAPACITANCE = 200e-12 + 250e-15
 
 # divider strings held at this voltage
@@ -285,11 +288,11 @@ def run_model(folder, name, params):
     return log_values(done.stdout)
 
 
-def model_forced(folder, vdd, model, runs, start):
+def model_forced(folder, vdd, model, runs, start, window):
     params = model_parameters(vdd, model, runs)
     params.update({"C_OUT": CORE_CAPACITANCE, "I_LOAD": LOAD, "V_START": start, "STEP_NS": 5.0,
-                   "FORCE_LEVEL": 1, "CODE": CODE, "WINDOW_FROM": CORE_FROM * 1e9, "WINDOW_TO": CORE_TO * 1e9,
-                   "PERIOD": PERIOD * 1e9, "STOP_NS": CORE_TO * 1e9 + 10.0})
+                   "FORCE_LEVEL": 1, "CODE": CODE, "WINDOW_FROM": window[0] * 1e9, "WINDOW_TO": window[1] * 1e9,
+                   "PERIOD": PERIOD * 1e9, "STOP_NS": window[1] * 1e9 + 10.0})
     values = run_model(folder, "model_forced", params)
     if not {"mean_v", "first_v", "last_v"} <= values.keys():
         raise BenchError("the forced model run printed no window averages")
@@ -320,16 +323,24 @@ def model_output(model, runs):
 # transistors forced on at 30 uA
 #----------------------------------------------------------------------
 def core_figures(folder, header, netlist, start):
-    output = run_spice(folder, "core", deck_text("benches/model_core.sp", header, netlist, {"vout0": start}))
-    del output
+    run_spice(folder, "core", deck_text("benches/model_core.sp", header, netlist, {"vout0": start}))
     try:
         preset = warmstart.preset_offset(str(folder / "start.wave"))
     except warmstart.StartError as error:
         raise BenchError(f"core run: {error}")
-    time, columns = read_wave(folder / "core.wave", ["out", "supply"])
+    senses = [f"sense{k}" for k in range(MODULES)]
+    time, columns = read_wave(folder / "core.wave", ["out", "supply"] + senses)
+    if time[-1] < CORE_TO * (1 - 1e-6):
+        raise BenchError(f"the core run ends at {time[-1] * 1e6:.3f} us, before {CORE_TO * 1e6:g} us")
+    try:
+        balance = pairs.balance(time, [columns[name] for name in senses], CORE_FROM, CORE_LEAST, PERIOD)
+    except pairs.PairError as error:
+        raise BenchError(f"core run: {error}")
+    start, stop = balance["start"], balance["stop"]
     mean = lambda a, b: load_line.window_mean(time, columns["out"], a, b)  # noqa: E731
-    return {"mean_v": mean(CORE_FROM, CORE_TO), "first_v": mean(CORE_FROM, CORE_FROM + PERIOD),
-            "last_v": mean(CORE_TO - PERIOD, CORE_TO), "preset_mv": preset}
+    return {"mean_v": mean(start, stop), "first_v": mean(start, start + PERIOD),
+            "last_v": mean(stop - PERIOD, stop), "preset_mv": preset, "window": (start, stop),
+            "balance": pairs.figures(balance, "core_")}
 
 
 #----------------------------------------------------------------------
@@ -357,10 +368,10 @@ def bench():
 
     start, resistance = model_output(model, runs)
     tau = resistance * CORE_CAPACITANCE
-    span = CORE_TO - CORE_FROM - PERIOD
     core = core_figures(folder, header, netlist, start)
     core_cpu = children_cpu() - module_cpu
-    forced = model_forced(folder, vdd, model, runs, start)
+    span = core["window"][1] - core["window"][0] - PERIOD
+    forced = model_forced(folder, vdd, model, runs, start, core["window"])
     transistors = load_line.settled_output(core["mean_v"], core["first_v"], core["last_v"], span, tau)
     modelled = load_line.settled_output(forced["mean_v"], forced["first_v"], forced["last_v"], span, tau)
     t90 = model_startup(folder, vdd, model, runs)
@@ -385,6 +396,9 @@ def bench():
         ("vout30_mean_tran_v", core["mean_v"], 5),
         ("vout30_drift_mv", (core["last_v"] - core["first_v"]) * 1e3, 3),
         ("core_preset_mv", core["preset_mv"], 3),
+    ]
+    figures += [(name, value, 4) for name, value in core["balance"].items()]
+    figures += [
         ("r_div_mohm", runs["r_div"] / 1e6, 4),
         ("r_bleed_kohm", runs["r_bleed"] / 1e3, 4),
     ]
