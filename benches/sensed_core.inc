@@ -1,6 +1,8 @@
 *----------------------------------------------------------------------
 * sensed_core.inc  boost_core with a sense source on each module
 *----------------------------------------------------------------------
+* The wiring must stay equal to ip/boost_core.spice apart from the
+* sources, which tests/test_pairs.py checks.
 .subckt boost_core vdd vss clk vref sel0 sel1 sel2 force en0 en1 en2 en3
 + monen bleed mon out
 
@@ -30,6 +32,7 @@ vsense0 out0 out 0
 vsense1 out1 out 0
 vsense2 out2 out 0
 vsense3 out3 out 0
+
 * wire load, output bus joining the four modules and the pad
 cout out vss 250f
 

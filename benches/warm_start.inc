@@ -15,8 +15,9 @@
 * The stacked half does not split out - vdd evenly. Bucket 1 also feeds
 * the bottom plates and stack drivers above it and ends lowest, bucket 3
 * highest. The steps below are the periodic end-of-stack levels of the
-* forced runs (bucket 1 below bucket 2 by 36 to 48 mV, bucket 2 below
-* bucket 3 by 80 to 98 mV at ss_1v45_m40c and tt_1v55_27c, 0.5 ns steps).
+* forced core (bucket 1 below bucket 2 by 36 to 48 mV, bucket 2 below
+* bucket 3 by 80 to 98 mV, forced at ss_1v45_m40c and the model bench's
+* core run at tt_1v55_27c).
 .param vlift1   = 0.042
 .param vlift2   = 0.089
 .param vbucket3 = {(vout0 - vdd + vlift1 + 2*vlift2)/3}

@@ -801,3 +801,139 @@ edge that changes it.
 The saved nodes do not show what sets the first state apart. Neither the
 race nor the first state is mended (pending list). The read of the
 production test falls in the first state, up to 0.9% below the second.
+
+70. The weak module pair was the time step
+------------------------------------------
+
+The weak pair of note 51 is not a start state. A copy of the model
+bench's core run with a sense source on each module (tt_1v55_27c,
+extracted module, vout0 5.4873 V) gave modules 0 and 2 3.5 to 3.7 pC a
+period from 1.5 us on, against 4.07 pC for modules 1 and 3. The whole
+difference lay 50 to 58 ns after a module's clock edge, where the
+stacked half leaves stack-up (nstack rises and t1 and t2 sag as in note
+52), 5 ns ahead of the clk fall. ngspice took that release in one 5 ns
+step, and depending on where the step fell out gave back about 0.37 pC
+to the module or not, so the same transfer read 2.01 or 1.65 pC (module
+0) and 2.02 or 1.50 pC (module 2), and t1 ended 0.15 V apart. The charge
+balance of out closed within 0.03 pC a period, so the loss was in the
+solution, not in the measurement. The same deck with a maximum step of
+0.5 ns and the warm start unchanged, and again with trtol = 1 and the
+start of note 71, gave the four modules within 0.2% of each other from
+the first whole period (0.5 us), and each module's transfers within 1%
+of each other. A maximum step of 1 ns
+or trtol = 2 left the pairs 1 to 2% apart. At ff_1v65_m40c the default
+run held the pairs 9 to 10% apart from 0.5 to 1.5 us.
+
+The model bench's core run now sets trtol = 1 (note 72 gives the second
+reason). The forced bench keeps the default, because at both slow
+corners its pairs agree within 2% with it, and a copy with trtol = 1
+over 3 us read 79.41 uA at ss_1v45_m40c against 80.49 uA, at 1.7 times
+the CPU time of the 5 us run (note 73).
+
+71. The stacked half did not split out evenly
+---------------------------------------------
+
+The warm start put (vout0 - vdd)/3 on each bucket of the stacked half.
+The periodic end-of-stack levels are not even, because bucket 1 also
+feeds the bottom plates of the buckets above it and the stack drivers
+on t1 and t2. Bucket 1 sat 36 to 48 mV below bucket 2 and bucket 2 sat
+80 to 98 mV below bucket 3 (0.936, 0.972 and 1.052 V at ss_1v45_m40c in
+the forced run, 1.236, 1.284 and 1.382 V at tt_1v55_27c in the model
+core run with 0.5 ns steps), so the preset started t1 and t2 of every
+stacked half 50 to 110 mV above their periodic levels. The warm start
+now lowers bucket 1 by 42 mV against bucket 2 and bucket 2 by 89 mV
+against bucket 3, which lands within 10 mV of both runs. The stacked
+half's well is still preset at out. It floats 0.19 to 0.57 V above out
+in steady runs (charged by each stack-up's overshoot on t3), which moves
+only the body of that half's rectifier in its first transfer.
+
+72. The forced-core upset was clkgen's counter in a coarse step
+---------------------------------------------------------------
+
+The revision of note 51's 4.5 us core run is not in the history, so the
+model bench's core deck of the last commit before this note was run at
+ff_1v65_m40c for 4.5 us with its options unchanged. From the model's
+output (5.9026 V) it ran cleanly. From 5.895 V the module clocks left
+their order at the first edges: ck0 toggled at 157 and 282 ns, ck1 and
+ck3 at 282 and 407 ns, and ck2 not until 532 ns, so modules 1 and 3
+then moved together. A copy with a sense source on each module and a
+0.5 ns maximum step did the same several times in 3 us, from 0.34 us on,
+with module phases of 125 and 375 ns. In the first 360 ns of that copy count_a of the Johnson counter fell from 1.65 V to 0.76 V in one
+0.27 ns step at the gclk fall of 344.4 ns, in which clk_b, gclk and the
+flop's master all moved. The same 360 ns run with a 0.05 ns maximum
+step, with tight tolerances (reltol 1e-4, trtol 1) or with trtol = 1
+alone kept count_a between 1.62 and 1.67 V and every phase at 250 ns.
+trtol = 1 alone also removed the upset of the 5.895 V run. The upset is
+numerical: Newton lands in the other state of the counter's slave while
+the slave still conducts as the master opens. In the 0.5 ns copy a
+module then gave 1.7 to 6.6 pC a period, so the pair balance of note 73
+fails such a run. In the accurate runs count_a dips by about 30 mV at
+each gclk fall, which is how close that flop comes to a real race.
+
+73. Steady windows of the forced runs
+-------------------------------------
+
+The forced bench and the model bench's core run now take each module's
+current from a 0 V source in its output leg (a sensed copy of the core
+on the bench side) and open their windows on the first 500 ns boundary
+after which every whole period has its module pairs within 5%. The
+results below come from one run at each corner on the extracted module,
+beside the same bench of the revision before these changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Window from
+     - Worst pair spread
+     - Figure before
+     - Figure after
+   * - forced, ss_1v45_m40c
+     - 1.0 us, 8 periods
+     - 1.05% (2.0% in a period)
+     - load_ua 80.46
+     - load_ua 80.49
+   * - forced, ss_1v45_105c
+     - 1.0 us, 8 periods
+     - 0.35% (0.87%)
+     - load_ua 75.74
+     - load_ua 75.64
+   * - model, tt_1v55_27c
+     - 0.5 us, 4 periods
+     - 0.10% (0.18%)
+     - vout30_err_mv 29.9
+     - vout30_err_mv 20.9
+   * - model, ff_1v65_m40c
+     - 0.5 us, 4 periods
+     - 0.32% (0.40%)
+     - vout30_err_mv 17.2
+     - vout30_err_mv 14.6
+   * - model, ss_1v45_m40c
+     - 0.5 us, 4 periods
+     - 0.03% (0.04%)
+     - vout30_err_mv 30.6
+     - vout30_err_mv 41.1
+   * - model, ss_1v45_105c
+     - 0.5 us, 4 periods
+     - 0.17% (0.24%)
+     - vout30_err_mv 22.5
+     - vout30_err_mv 12.6
+   * - model, ff_1v65_105c
+     - 0.5 us, 4 periods
+     - 0.13% (0.62%)
+     - vout30_err_mv 18.7
+     - vout30_err_mv 12.3
+
+The core run now starts its window at 0.5 us and ends at 2.5 us,
+because with trtol = 1 the pairs agree from the first whole period.
+trtol = 1 still costs about 2.3 times the CPU of the default in that
+run (core_cpu_s 219.7 against 85.8 s at tt_1v55_27c).
+
+The higher error at ss_1v45_m40c is a mismatch of numerics, not of the
+circuit. The model is fitted from one-module holds that keep the default
+trtol, and the same 5 ns steps over the stack release raise a hold's
+current there (8.52 uA at 5.028 V, against 7.80 uA with trtol = 1). A
+copy of the bench with trtol = 1 in the holds as well read 5.73 mV at
+ss_1v45_m40c, with V_NL at 5.427 V against 5.481 V and vnl_eq_err_pct
+at 4.61% against 3.66%. The holds keep the default here, because their
+numerics set the fit of every model row.
