@@ -937,3 +937,15 @@ copy of the bench with trtol = 1 in the holds as well read 5.73 mV at
 ss_1v45_m40c, with V_NL at 5.427 V against 5.481 V and vnl_eq_err_pct
 at 4.61% against 3.66%. The holds keep the default here, because their
 numerics set the fit of every model row.
+
+A scratch merge with the phase order of note 66 was run at two corners.
+At the default trtol its core run at tt_1v55_27c kept the pairs within
+0.18% and read 2.83 mV, and at ff_1v65_m40c module 2 gave 1.95 pC in the
+period from 1.5 us against 3.9 to 4.0 pC for the others, so the window
+could not open and the bench failed. With trtol = 1 in the core run
+alone the tt_1v55_27c run read 19.8 mV, because the transistor output
+lies 22.6 mV lower than at the default (5.4899 against 5.5125 V) while
+the holds still fit the model at the default. The holds and the core run
+must share their numerics for model_agreement to compare the circuit
+with the model, and trtol = 1 in both is the setting that every run here
+passed.
