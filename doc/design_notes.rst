@@ -933,10 +933,12 @@ The higher error at ss_1v45_m40c is a mismatch of numerics, not of the
 circuit. The model is fitted from one-module holds that keep the default
 trtol, and the same 5 ns steps over the stack release raise a hold's
 current there (8.52 uA at 5.028 V, against 7.80 uA with trtol = 1). A
-copy of the bench with trtol = 1 in the holds as well read 5.73 mV at
-ss_1v45_m40c, with V_NL at 5.427 V against 5.481 V and vnl_eq_err_pct
-at 4.61% against 3.66%. The holds keep the default here, because their
-numerics set the fit of every model row.
+copy of the bench with trtol = 1 in the holds as well read 4.44, 5.52 and
+5.73 mV at tt_1v55_27c, ss_1v45_105c and ss_1v45_m40c, with
+vnl_eq_err_pct at 4.54, 5.22 and 4.61% against 4.23, 5.07 and 3.66%
+(V_NL 5.818, 5.392 and 5.427 V), at 290 to 306 CPU-s a corner. The
+holds keep the default here, because their numerics set the fit of
+every model row.
 
 A scratch merge with the phase order of note 66 was run at two corners.
 At the default trtol its core run at tt_1v55_27c kept the pairs within
