@@ -48,7 +48,11 @@ cload out 0 50p
 vramp ramp 0 pwl(0 0 2u 2)
 .include bucket.inc
 
+* trtol = 1, as in the core run, because at the default a 5 ns step over
+* the stack release moves charge between out and the module and the fit
+* would not share the core run's numerics.
 .tran 5n {tstop}
+.options trtol = 1
 
 .control
 save i(vhold) i(vsup)

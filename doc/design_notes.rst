@@ -1090,3 +1090,52 @@ the holds still fit the model at the default. The holds and the core run
 must share their numerics for model_agreement to compare the circuit
 with the model, and trtol = 1 in both is the setting that every run here
 passed.
+
+74. The fit's holds on the core run's numerics
+----------------------------------------------
+
+With the phase order of note 66 and trtol = 1 in the core run alone, the
+model sat 19.8 mV above the transistors at tt_1v55_27c (note 73), because
+the one-module holds that fit it still took 5 ns steps over the stack
+release at the default trtol. benches/model_module.sp now sets trtol = 1
+as well. One model bench run at each corner on the extracted module then
+gave the figures below, with module_cpu_s 68 s and the whole bench 256 s
+at ff_1v65_105c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - V_NL
+     - vnl_eq_err_pct
+     - vout30_err_mv
+     - eta_eq_gap_pts
+   * - tt_1v55_27c
+     - 5.841 V
+     - 4.17%
+     - 1.63
+     - 2.78
+   * - ss_1v45_m40c
+     - 5.432 V
+     - 4.52%
+     - 1.21
+     - 1.28
+   * - ss_1v45_105c
+     - 5.419 V
+     - 4.75%
+     - 0.41
+     - 1.00
+   * - ff_1v65_m40c
+     - 6.258 V
+     - 3.71%
+     - 2.93
+     - 3.52
+   * - ff_1v65_105c
+     - 6.242 V
+     - 3.95%
+     - 2.27
+     - 4.42
+
+The finer holds read V_NL 0.4 to 1.0% lower than note 66's holds at the
+default at ss_1v45_m40c and ss_1v45_105c, and higher at the fast corners,
+so vnl_equation keeps 0.25 points of margin at ss_1v45_105c.
