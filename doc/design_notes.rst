@@ -1136,6 +1136,7 @@ at ff_1v65_105c.
      - 2.27
      - 4.42
 
-The finer holds read V_NL 0.4 to 1.0% lower than note 66's holds at the
-default at ss_1v45_m40c and ss_1v45_105c, and higher at the fast corners,
-so vnl_equation keeps 0.25 points of margin at ss_1v45_105c.
+The holds at trtol = 1 read V_NL 6 to 36 mV lower than note 66's holds
+at the default, 0.10 to 0.63 points further from eq. (1) at every corner
+(most at ss_1v45_m40c), so vnl_equation keeps 0.25 points of margin at
+ss_1v45_105c.
