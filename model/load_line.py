@@ -177,8 +177,10 @@ def efficiency_equation(vout, vnl, vdd):
             raise FitError("efficiency needs finite voltages")
     if vdd <= 0 or vout <= 0:
         raise FitError("efficiency needs a positive output and supply")
-    if not vout < vnl < 4 * vdd or vout >= 4 * vdd:
-        raise FitError(f"the output {vout:.3f} V must lie below V_NL {vnl:.3f} V, itself below 4 VDD {4 * vdd:.3f} V")
+    # A weak module's fitted V_NL can lie above 4 VDD, because its line is
+    # read from holds far below the no-load end; the equation still applies.
+    if not (vout < vnl and vout < 4 * vdd):
+        raise FitError(f"the output {vout:.3f} V must lie below V_NL {vnl:.3f} V and 4 VDD {4 * vdd:.3f} V")
     return vout * (vnl - vout) / (4 * vdd * (4 * vdd - vout))
 
 

@@ -125,7 +125,12 @@ def test_efficiency_equation():
     assert load_line.efficiency_equation(5.6, 5.8, 1.55) < load_line.efficiency_equation(5.0, 5.8, 1.55)
 
 
-@pytest.mark.parametrize("vout, vnl, vdd", [(5.9, 5.8, 1.55), (4.5, 6.3, 1.55), (4.5, 5.8, 0.0),
+def test_efficiency_equation_takes_a_fitted_vnl_above_four_vdd():
+    # a weak module's line, extrapolated from holds near 4.4 V
+    assert load_line.efficiency_equation(4.409, 5.889, 1.45) == pytest.approx(4.409 * 1.48 / (5.8 * 1.391))
+
+
+@pytest.mark.parametrize("vout, vnl, vdd", [(5.9, 5.8, 1.55), (6.3, 6.5, 1.55), (4.5, 5.8, 0.0),
                                             (float("nan"), 5.8, 1.55), (4.5, float("inf"), 1.55)])
 def test_efficiency_equation_refuses_an_impossible_point(vout, vnl, vdd):
     with pytest.raises(load_line.FitError):
