@@ -224,87 +224,95 @@ schematics. Each row also gives the limit of the specification.
      - Source
    * - Output voltage
      - 20 uA, 2 nF
-     - 4.4912
-     - 4.4978
-     - 4.5051
+     - 4.4902
+     - 4.4962
+     - 4.5068
      - V
      - 4.365 to 4.635
      - regulate, extracted
    * - Output voltage, mismatch
      - 20 uA, 4 samples at each corner
-     - 4.4748
+     - 4.4751
      - 
-     - 4.5266
+     - 4.5304
      - V
      - 4.365 to 4.635
      - regulate, extracted
    * - Setting error, codes 0 to 7
      - 20 uA, tt_1v55_27c
-     - 0.023
+     - 0.005
      - 
-     - 0.122
+     - 0.086
      - %
      - 3
      - regulate, extracted
    * - Output ripple
      - 20 uA, 2 nF
-     - 24.5
-     - 30.6
-     - 42.0
+     - 21.9
+     - 25.5
+     - 39.5
      - mV
      - 80
      - regulate, extracted
    * - Efficiency
      - 20 uA
-     - 50.7
-     - 56.8
-     - 57.3
+     - 51.1
+     - 57.4
+     - 58.0
      - %
      - at least 20
      - regulate, extracted
    * - Load at 4.4 V, loop forced on
      - ss_1v45_m40c, ss_1v45_105c
-     - 75.7
+     - 76.8
      - 
-     - 80.5
+     - 81.4
      - uA
      - at least 40
      - forced, extracted
    * - Load at 4.4 V, one module
      - ss_1v45_m40c, ss_1v45_105c
-     - 19.5
+     - 19.8
      - 
-     - 20.2
+     - 20.4
      - uA
      - at least 10
      - module, extracted
    * - Module no-load voltage, V_NL
      - fitted load line
-     - 5.401
-     - 5.837
-     - 6.213
+     - 5.419
+     - 5.841
+     - 6.258
      - V
      - 
      - model bench, extracted
    * - Module resistance, Req
      - fitted load line
-     - 39.8
-     - 46.0
-     - 53.4
+     - 41.9
+     - 46.5
+     - 51.9
      - kOhm
      - 
      - model bench, extracted
+   * - Module efficiency against eq. (7)
+     - 7.5 uA, fitted V_NL at the measured output
+     - 1.00
+     - 2.78
+     - 4.42
+     - points
+     - 5 (stretch)
+     - model bench, extracted
    * - Start-up to 4.05 V
      - 200 pF, no load, rst_n open
-     - 4.93
-     - 5.93
-     - 7.97
+     - 4.85
+     - 6.10
+     - 7.99
      - us
      - 15
      - startup, extracted
    * - Start-up to 4.05 V into 1 uF
      - no load, slow corners
-     - 24.7
+     - 24.6
      - 
      - 25.8
      - ms
@@ -312,16 +320,16 @@ schematics. Each row also gives the limit of the specification.
      - model, fitted to the extracted module
    * - Model against transistors
      - out at 30 uA, forced on
-     - 17.2
-     - 29.9
-     - 30.6
+     - 0.41
+     - 1.63
+     - 2.93
      - mV
      - 50
      - model bench, extracted
    * - Supply current, regulated
      - no load, tt_1v55_27c
      - 
-     - 4.35
+     - 4.31
      - 
      - uA
      - 10
@@ -336,9 +344,9 @@ schematics. Each row also gives the limit of the specification.
      - regulate, extracted
    * - Output 5 us after a restart
      - out at the lower threshold, pumps discharged
-     - 4.495
-     - 4.499
-     - 4.509
+     - 4.496
+     - 4.500
+     - 4.504
      - V
      - 4.365 to 4.635
      - restart, extracted
@@ -424,8 +432,8 @@ therefore limited as given below.
 
 In operation the devices stay within their ratings. Over the regulate,
 restart and forced runs of the five corners (extracted module) the largest
-gate voltage of a g5v0d10v5 device was 4.11 to 4.70 V and that of a 1.8 V
-device 1.54 to 1.83 V, the latter in a restart from the lower threshold at
+gate voltage of a g5v0d10v5 device was 4.07 to 4.54 V and that of a 1.8 V
+device 1.53 to 1.81 V, the latter in a restart from the lower threshold at
 ff_1v65_m40c.
 
 The exception covers a supply removed during a module read (section 5.3).
@@ -446,15 +454,15 @@ extracted module and schematic divider, five corners at vdd = 1.45 V).
      - Unit
      - Corner of the worst
    * - Time any oxide sees more than 5.5 V
-     - 2.13 to 3.04
+     - 1.23 to 3.29
      - us
-     - tt_1v55_27c
+     - ss_1v45_m40c
    * - Largest g5v0d10v5 gate voltage
-     - 5.68 to 5.76
+     - 5.67 to 5.78
      - V
-     - tt_1v55_27c
+     - ss_1v45_m40c
    * - Largest 1.8 V device gate voltage
-     - 1.56 to 1.61
+     - 1.58 to 1.64
      - V
      - ff_1v65_m40c
 
@@ -655,10 +663,10 @@ fails a read that starts with out or 12 mon at 3 V or above.
 A 1 uF capacitor is placed on out. From 0 V the four modules charge it
 through their equivalent resistance in parallel, about 13 kOhm at the
 slow corner, but at low out the charge switches lose gate drive, and a
-module gives only 0.40 to 0.49 of its load line's current at 0 V and
-0.86 to 0.93 of it at 3 V. The model, fitted to the extracted module at the corner with that
+module gives only 0.39 to 0.49 of its load line's current at 0 V and
+0.87 to 0.93 of it at 3 V. The model, fitted to the extracted module at the corner with that
 low-out gain, reaches 90% of the 4.5 V setting in 25.8 ms at ss_1v45_m40c
-and 24.7 ms at ss_1v45_105c, against the specification's 50 ms. A load
+and 24.6 ms at ss_1v45_105c, against the specification's 50 ms. A load
 drawn during start-up slows it by the share of the pumps' current that
 it takes.
 

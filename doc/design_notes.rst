@@ -1140,3 +1140,18 @@ The holds at trtol = 1 read V_NL 6 to 36 mV lower than note 66's holds
 at the default, 0.10 to 0.63 points further from eq. (1) at every corner
 (most at ss_1v45_m40c), so vnl_equation keeps 0.25 points of margin at
 ss_1v45_105c.
+
+75. eq. (7) refused the planted weak module
+-------------------------------------------
+
+The first clean-clone run with eq. (7) in the model bench failed its
+planted fault (tests/faults/charge_drive_one_vdd.patch): at ss_1v45_m40c
+the weakened module's fitted V_NL came out at 5.889 V, above 4 VDD
+(5.800 V), because its line is read from holds near 4.4 V, far below
+its no-load end, and the equation's check refused a V_NL above 4 VDD.
+The bench then printed nothing, so startup_1u gave no value instead of
+failing. The check now asks only that the output lie below V_NL and
+below 4 VDD, which eq. (7) needs for a positive efficiency, and a test
+takes a fitted V_NL above 4 VDD. At ss_1v45_105c the same fault read
+startup_1u 46.97 ms, inside the 50 ms limit, so the slow, cold corner
+alone catches it.

@@ -474,8 +474,9 @@ one that holds across process. The kept design has an offset sigma of
 After the pump module was drawn and the model, the test-mode logic and the
 datasheet landed, the circuits, benches and logic were reviewed once more,
 with the waveforms and figures of the sign-off run beside them. The table
-gives each finding on the power-on state, the production test and device
-stress, with the fix taken and the run that covers it.
+gives each finding on the power-on state, the production test, device
+stress, the specification's equations and the forced runs, with the fix
+taken and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -566,6 +567,54 @@ stress, with the fix taken and the run that covers it.
        removed the reference stays at picoamperes and settle_us reads
        20 us at every corner, and the older pull-down fault still fails
        every corner (sign-off run, faults).
+   * - 20
+     - The efficiency equation is not the specification's. The model
+       bench compared the module with its own charge accounting (about
+       65%), not with eq. (7) of "A 1.5-to-5 V Converter for a
+       Battery-Powered Activity-Dependent Intracortical Microstimulation
+       SoC" (section III).
+     - efficiency_equation reports a gap that eq. (7) does not have
+     - The model bench evaluates eq. (7) with the corner's fitted V_NL at
+       the output that the fit holds give at the module's 7.5 uA, and
+       prints the gap as eta_eq_gap_pts. The charge accounting stays as
+       eta_charge_pct and eta_charge_gap_pts.
+     - model at every corner (extracted module): eta_eq_gap_pts 1.00 to
+       4.42 points (efficiency_equation, at most 5), against 20.1 to 27.3
+       points before. The charge accounting gives 22 to 27 points.
+   * - 21
+     - V_NL lies 3.7 to 5.1% below eq. (1) at every corner, and the
+       shortfall is the module's own, not the fit's.
+     - vnl_equation misses at ss_1v45_105c and sits near its limit
+       elsewhere
+     - A hand-run bench, module_charge, holds one extracted module at
+       eq. (1)'s V_NL and prints the charge of every switch terminal on a
+       pumped net in each interval of the period. The largest loss was
+       out flowing back through the rectifier into the stack that had
+       just left stack-up, 2.27 uA at out at tt_1v55_27c and 2.11 uA at
+       ss_1v45_105c. phasegen now ends each charge phase and stacks that
+       half before the other half leaves stack-up, in the schematic and
+       the drawn module, which leaves 0.40 and 0.37 uA (design note 66).
+     - model at every corner (extracted module, holds at trtol = 1):
+       vnl_eq_err_pct 3.71 to 4.75% (vnl_equation, at most 5%).
+       module_charge by hand at tt_1v55_27c and ss_1v45_105c (design
+       note 66).
+   * - 22
+     - The forced runs measure a start. One module pair pumps weaker than
+       the other after the warm start, and one model bench run at
+       ff_1v65_m40c fell by 230 mV.
+     - The load and agreement rows may not be steady-state figures
+     - The weak pair and the upset were numerical. A 5 ns step over a
+       module's stack release at the default trtol moved up to 0.4 pC a
+       transfer, and at ff_1v65_m40c such a step flipped clkgen's counter
+       (design notes 70 and 72). The warm start presets the stacked half
+       at its periodic split (note 71). forced and the model bench's core
+       run take each module's current from a sense source and open their
+       windows once the pairs agree within 5%, and the model bench's
+       holds and core run take trtol = 1 (notes 73 and 74).
+     - forced at the slow corners (extracted module): window from 1 us,
+       pair spread 0.14 and 0.53%, load_4v4 76.8 to 81.4 uA. model at
+       every corner: window from 0.5 us, pair spread 0.03 to 0.25%,
+       model_agreement 0.41 to 2.93 mV.
    * - 25
      - The test-supply rule rested on the open V_NL shortfall. A module
        repaired to eq. (1) reaches 5.70 V at 1.45 V, and a supply collapse
