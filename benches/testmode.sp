@@ -185,8 +185,10 @@ save v(out) v(mon) v(vdd) v(xtop.xcore.ck0) v(xtop.xcore.ck1) v(xtop.xcore.ck2) 
 + v(xtop.xcore.xpm1.t3_a) v(xtop.xcore.xpm2.t2_b) v(xtop.xcore.xpm3.t1_b) v(xtop.xcore.xpm0.t3_b)
 
 * Any XSPICE device makes ngspice cut trtol to 1 for the whole circuit,
-* which doubles the timepoints. The bridges need no such accuracy.
-set xtrtol = 7
+* which doubles the timepoints. trtol = 3 is kept instead, because at 7 a
+* coarse step over module 0's phase change flipped clkgen's stopped
+* module flops (design note 76), and 1 takes longer than the run's limit.
+set xtrtol = 3
 run
 
 wrdata testmode.wave v(out) v(mon) v(vdd)

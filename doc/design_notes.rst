@@ -1155,3 +1155,58 @@ below 4 VDD, which eq. (7) needs for a positive efficiency, and a test
 takes a fitted V_NL above 4 VDD. At ss_1v45_105c the same fault read
 startup_1u 46.97 ms, inside the 50 ms limit, so the slow, cold corner
 alone catches it.
+
+76. Stopped module clocks flipped in the testmode run
+-----------------------------------------------------
+
+The first clean-clone run with the phase order of note 66 failed
+testmode_isolation with 3 edges. 8.04 us after mode 1, in one 5 ns step
+about 35 ns after a rising edge of ck0, ck0, ck2 and ck3 all fell to
+0 V, and 70 ns later ck0 and ck1 rose together, so the flops of the
+stopped modules 1 to 3 changed state with no clock edge to move them.
+out at the reads then stood at 5.500 V. Copies of that run's deck
+(tt_1v55_27c models at 1.45 V, extracted module, routed ctrl) were run
+with other numerics:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Edges on modules 1 to 3
+     - out at the reads
+     - CPU
+   * - trtol 7 (the run above)
+     - 3
+     - 5.500 V
+     - 443 s
+   * - trtol 7, maximum step 5 ns
+     - 2
+     - 5.468 V
+     - 431 s
+   * - trtol 7, xmu = 0.4
+     - 0, and ck0 lost one edge at 4.51 us
+     - 5.494 V
+     - 347 s
+   * - trtol 4, xmu = 0.4
+     - 0
+     - 5.460 V
+     - 512 s
+   * - trtol 3
+     - 0
+     - 5.451 V
+     - 593 s
+   * - trtol 7, maximum step 1 ns
+     - 0
+     - 5.449 V
+     - 763 s
+   * - trtol 1
+     - 0
+     - 5.453 V
+     - 931 s
+
+The upset is numerical, as the one in the model bench's core run (note
+72): the runs with the finer steps keep every stopped clock still and
+agree on out within 4 mV. The testmode deck now takes trtol = 3, the
+coarsest setting that agreed with trtol = 1 within 2 mV, because trtol
+= 1 and a 1 ns step exceed the run's 12 minutes. The module-state change
+of note 65 came from a run at trtol 7 and has not been run again at 3.
