@@ -617,22 +617,22 @@ run.
      - Limit
      - Source
    * - out, module 0 alone, no load, at the reads
-     - 5.445
+     - 5.451
      - V
      - 
      - testmode, extracted
    * - 12 mon from the three reads against out
-     - 0.19
+     - 0.007
      - %
      - at most 1
      - testmode, extracted
    * - Lag of the last read behind that level
-     - 11.6
+     - 11.7
      - %
      - 
      - testmode, extracted
    * - Time constant of the monitor
-     - 11.4
+     - 11.6
      - us
      - 
      - testmode, extracted
@@ -642,14 +642,15 @@ run.
      - 0
      - testmode, extracted
 
-The 1 GOhm input on the 1.07 MOhm tap reads 0.11% low, and the rest comes
-from the extrapolation, whose result moved by 0.16 points between two
-earlier runs of this bench that differed only in the comparator's start
-state (0.09% and 0.25%). A single read at the third read's time would be
-11.6% low. The module's output of 5.445 V at the reads lies 4.4% below the
-stack-up equation with a = 0.009. In a run of the same bench continued to
-80 us, out rose to 5.484 V 22 us after mode 1 and stayed there (design
-note 65), so the read of step 3 lies up to 0.9% below that later level.
+The 1 GOhm input on the 1.07 MOhm tap reads 0.11% low, and the
+extrapolation adds an error of the same size and either sign, which
+moved its result by 0.16 points between two earlier runs of this bench
+that differed only in the comparator's start state. A single read at the
+third read's time would be 11.7% low. The module's output of 5.451 V at
+the reads lies 4.3% below the stack-up equation with a = 0.009. In an
+earlier run of the same bench continued to 80 us with coarser numerics,
+out rose to 5.484 V 22 us after mode 1 and stayed there (design notes 65
+and 76), so the read of step 3 may lie up to 0.9% below a later level.
 The bench fails a read whose out does not settle within 5% of the
 equation, so a loop left closed or a dead module cannot pass, and it
 fails a read that starts with out or 12 mon at 3 V or above.

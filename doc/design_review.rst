@@ -101,7 +101,7 @@ it.
      - The monitor has its own out/12 tap, and the tester input is 1 GOhm
        and 10 pF.
      - testmode at tt_1v55_27c models and the 1.45 V test supply loads
-       mon with 1 GOhm and 10 pF and reads 12 times mon within 0.19% of
+       mon with 1 GOhm and 10 pF and reads 12 times mon within 0.007% of
        out (testmode_monitor). Every bench of
        the core loads mon the same way.
    * - 9
@@ -169,9 +169,9 @@ the run that covers it.
        settles within 5% of the stack-up V_NL of the run's own supply
        (5.70 V at the 1.45 V test supply). Its tests include a closed
        loop and a dead module, which must fail.
-     - testmode at tt_1v55_27c models and 1.45 V: out 5.445 V, 69 edges
+     - testmode at tt_1v55_27c models and 1.45 V: out 5.451 V, 69 edges
        on ck0, none on the other modules (testmode_isolation), 12 times
-       mon within 0.19% of out.
+       mon within 0.007% of out.
 
 3. Review of the Changes After the First Landing
 ------------------------------------------------
@@ -531,8 +531,8 @@ taken and the run that covers it.
        into the tester's 10 pF, and the logic bench reads every module
        the same way.
      - testmode at tt_1v55_27c models and 1.45 V (extracted module, routed
-       ctrl in Icarus): 12 mon within 0.19% of out, where a single read
-       at 17 us would be 11.6% low, and no edge on the other modules.
+       ctrl in Icarus): 12 mon within 0.007% of out, where a single read
+       at 17 us would be 11.7% low, and no edge on the other modules.
        logic: the weak module after the strong one reads 5.175 V against
        its 5.2 V, failures 0.
    * - 18

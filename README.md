@@ -52,7 +52,7 @@ specification's and sit at the 4.5 V code unless a code is given.
 | model_agreement, out at 30 uA forced on | at most 50 mV | 0.41 to 2.93 mV | model against the extracted pump module | model, five corners, core window once the module pairs agree within 5% |
 | vnl_equation, module V_NL against the stack-up equation | at most 5% | 3.71 to 4.75% | extracted module | model, five corners |
 | req_equation, module Req over 3/(f C) | 0.8 to 1.5 | 0.935 to 0.948 | extracted module | model, five corners |
-| testmode_monitor, 12 mon against out | at most 1% | 0.19% | extracted pump module, routed ctrl in Icarus | testmode, tt_1v55_27c models at the 1.45 V test supply |
+| testmode_monitor, 12 mon against out | at most 1% | 0.007% | extracted pump module, routed ctrl in Icarus | testmode, tt_1v55_27c models at the 1.45 V test supply |
 | testmode_isolation, edges on the other modules | 0 | 0 | extracted pump module, routed ctrl in Icarus | testmode, tt_1v55_27c models at the 1.45 V test supply |
 | logic_bench, failed checks | 0 | 0 | ctrl RTL around the model | logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | ctrl RTL | logic |
@@ -183,27 +183,27 @@ run on 8 cores.
 
 | Bench | Simulated time | One run | Runs and time in all |
 |---|---|---|---|
-| regulate | from a pause to 0.6 us after the loop's third burst start (one burst more where the run opens with one), 8.8 to 13.3 us; codes 0 to 6 to the second | 161 s, 95 to 109 s for codes 0 to 6 | 33 runs, 90.0 min |
-| startup | boost_top from 0 V to the loop's first stop near the setting, 6.3 to 10.9 us | 203 s | 5 runs, 18.8 min |
-| restart | 5 us | 79 s | 5 runs, 7.3 min |
-| forced | 5 us | 172 s at ss_1v45_m40c | 2 runs, 5.7 min |
-| idle | 9 us | 118 s | 1 run, 2.0 min |
+| regulate | from a pause to 0.6 us after the loop's third burst start (one burst more where the run opens with one), 8.0 to 12.1 us; codes 0 to 6 to the second | 124 s, 82 to 102 s for codes 0 to 6 | 33 runs, 78.5 min |
+| startup | boost_top from 0 V to the loop's first stop near the setting, 5.9 to 11.1 us | 178 s | 5 runs, 16.9 min |
+| restart | 5 us | 76 s | 5 runs, 7.4 min |
+| forced | 5 us, window from 1 us once the module pairs agree | 172 s at ss_1v45_m40c | 2 runs, 5.7 min |
+| idle | 9 us | 93 s | 1 run, 1.6 min |
 | bias | 20 us | about 1 s | 5 runs, and 10 more for the two planted faults |
-| rst_pin | 74 us, pin bench alone | 6 s | 5 runs, 0.5 min, and 5 more for the planted fault |
-| stress | 6 us, one module and the divider | 10 s | 5 runs, 0.8 min |
-| model | 12 or more one-module holds of 2.5 us, a 3 us forced core run and the model in Icarus | 160 s | 5 runs, 13.9 min, and 2 more for the planted fault |
-| testmode | 19 us, the two frames and 17 us of read | 430 s | 1 run, 7.2 min |
+| rst_pin | 74 us, pin bench alone | 5 s | 5 runs, 0.4 min, and 5 more for the planted fault |
+| stress | 6 us, one module and the divider | 11 s | 5 runs, 0.8 min |
+| model | 12 or more one-module holds of 2.5 us and a 2.5 us forced core run, all at trtol 1, and the model in Icarus | 286 s | 5 runs, 24.7 min, and 2 more for the planted fault |
+| testmode | 19 us, the two frames and 17 us of read, at trtol 3 | 595 s | 1 run, 9.9 min |
 | logic | Icarus, RTL | 4 s | 1 run, and 1 more for the planted fault |
 | flow | reads the reports of `make flow`, which takes about 2.7 minutes before the sign-off | under 1 s | 1 run |
-| module | 8 us, one module | 6 s at ss_1v45_m40c | 2 runs, 0.2 min |
+| module | 8 us, one module | 13 s at ss_1v45_m40c | 2 runs, 0.4 min |
 
 Each time is the elapsed time of the run in that sign-off, where every
 ngspice run has one thread and at most eight run at once, so it stands for
-the run's CPU time. The whole `.ci/run` took 150.3 CPU-minutes (User time
-of `/usr/bin/time -v`, clean clone of revision d8091be, empty HOME) and
-30.9 minutes on 8 cores, within the 180 that a 2-core CI machine allows.
-The five planted faults of the boost configuration took 4.2 minutes on 8
-cores. No run took more than 7.2 minutes (testmode, 430 s).
+the run's CPU time. The whole `.ci/run` took 154.9 CPU-minutes (User time
+of `/usr/bin/time -v`, clean clone of revision 79ec5c0, empty HOME) and
+36.9 minutes on 8 cores, within the 180 that a 2-core CI machine allows.
+The five planted faults of the boost configuration took 9.2 minutes on 8
+cores. No run took more than 9.9 minutes (testmode, 595 s).
 
 The regulate deck keeps ngspice's default trtol of 7, which ngspice would
 otherwise cut to 1 for the whole circuit because the deck's burst counter
