@@ -24,6 +24,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import load_line  # noqa: E402
+import model_bench  # noqa: E402
 import stress  # noqa: E402
 
 CELL = "pump_module"
@@ -435,19 +436,9 @@ def run_spice(folder, name, text):
     return output
 
 
-def bucket_include(found):
-    lines = ["* bucket.inc  the MIM units of each bucket, written by module_charge.py"]
-    for name, bucket in sorted(found.items()):
-        node = name.replace("_", "")
-        lines.append(f"vbucket_{node} bucket_{node} 0 0")
-        lines += [f"xunit_{node}_{index} ramp bucket_{node} {load_line.MIM} w={w:g} l={l:g} m={m:g}"
-                  for index, (w, l, m) in enumerate(bucket.units)]
-    return "\n".join(lines) + "\n"
-
-
 def mim_capacitance(folder, header, found):
     with open(os.path.join(folder, "bucket.inc"), "w") as handle:
-        handle.write(bucket_include(found))
+        handle.write(model_bench.bucket_include(found, "module_charge.py"))
     output = run_spice(folder, "module_buckets", deck_text("benches/module_buckets.sp", header, None, {}))
     mim = {}
     for name in found:

@@ -15,6 +15,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bursts  # noqa: E402
 import warmstart  # noqa: E402
 
 PERIOD = 500e-9
@@ -45,30 +46,10 @@ class PairError(Exception):
 #----------------------------------------------------------------------
 def read_wave(path, names):
     """Columns of a wrdata file as lists, keyed by the given names."""
-    if not os.path.isfile(path):
-        raise PairError(f"no waveform file {path}")
-    time, columns = [], {name: [] for name in names}
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 2 * len(names):
-                raise PairError(f"{path}:{number}: {len(fields)} fields, expected {2 * len(names)}")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise PairError(f"{path}:{number}: not a number")
-            if not all(math.isfinite(value) for value in values):
-                raise PairError(f"{path}:{number}: not a finite number")
-            time.append(values[0])
-            for index, name in enumerate(names):
-                columns[name].append(values[2 * index + 1])
-    if len(time) < 3:
-        raise PairError(f"{path}: too few points")
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise PairError(f"{path}: time does not increase")
-    return time, columns
+    try:
+        return bursts.read_wave(path, names)
+    except bursts.MeasureError as error:
+        raise PairError(str(error))
 
 
 #----------------------------------------------------------------------

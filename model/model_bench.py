@@ -155,9 +155,9 @@ def log_values(text):
 #----------------------------------------------------------------------
 # module runs
 #----------------------------------------------------------------------
-def bucket_include(found):
+def bucket_include(found, writer="the model bench"):
     """The units of every bucket, each bucket on its own 0 V source below the ramp."""
-    lines = ["* bucket.inc  the MIM units of each bucket, written by the model bench"]
+    lines = [f"* bucket.inc  the MIM units of each bucket, written by {writer}"]
     for name, bucket in sorted(found.items()):
         node = name.replace("_", "")
         lines.append(f"vbucket_{node} bucket_{node} 0 0")
