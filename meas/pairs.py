@@ -59,15 +59,7 @@ def sample(time, values, at):
     """Linear interpolation of values at time at, which must lie inside the run."""
     if not time[0] <= at <= time[-1]:
         raise PairError(f"{at * 1e6:.3f} us lies outside the run")
-    low, high = 0, len(time) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if time[middle] <= at:
-            low = middle
-        else:
-            high = middle
-    share = (at - time[low]) / (time[high] - time[low])
-    return values[low] + share * (values[high] - values[low])
+    return bursts.sample(time, values, at)
 
 
 def integral(time, values, start, stop):
