@@ -202,6 +202,9 @@ ngspice run has one thread and at most eight run at once, so it stands for
 the run's CPU time. The whole `.ci/run` took 154.9 CPU-minutes (User time
 of `/usr/bin/time -v`, clean clone of revision 79ec5c0, empty HOME) and
 36.9 minutes on 8 cores, within the 180 that a 2-core CI machine allows.
+A later clean-clone run of revision 80ff877, which changed only documents
+and shared two helper functions between scripts, took 154.5 CPU-minutes
+and 34.7 minutes with the same figures.
 The five planted faults of the boost configuration took 9.2 minutes on 8
 cores. No run took more than 9.9 minutes (testmode, 595 s).
 
