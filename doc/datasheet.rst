@@ -580,10 +580,13 @@ k-1 in mode k as follows:
 3. Read 12 mon three times, each averaged over 1 us, ending 9, 13 and
    17 us after mode k takes effect (m1, m2, m3). out has settled by the
    first read, while the monitor still settles behind its source
-   impedance with one time constant (section 6.2). V_NL is the level
-   that the three reads point to, m3 + (m3 - m2)^2/((m2 - m1) - (m3 - m2)).
-   A single read of 12 mon taken 60 us after mode k gives V_NL to within
-   0.5% instead.
+   impedance (section 6.2). V_NL is the level that the three reads point
+   to, m3 + (m3 - m2)^2/((m2 - m1) - (m3 - m2)). The three reads give V_NL
+   within 1% only when 12 mon starts near 2.4 V as mode k takes effect,
+   as in the testmode run of section 5.5, which starts where another
+   module's read and step 1 leave the part. A read that starts with mon
+   at 0 V, as the first read after power-up does, meets step 1 at once
+   but fails this and reads high.
 4. After the last module, send mode 6 with the discharge path closed
    until 12 mon is below 3 V, then mode 0.
 
@@ -600,12 +603,12 @@ the first microsecond.
 The testmode bench runs steps 2 and 3 for module 0 on boost_top with no
 load, at the test supply of 1.45 V with the tt_1v55_27c models, the pump
 modules from their extracted layout and ctrl as its routed netlist. It
-starts where step 1 leaves the part: out at 0 V, each stopped half at the
-levels that a discharge leaves, and the monitor lagging at 3 V/12. mon
-shares its charge with the tap's side of the string when the run's own
-mode 6 frame enables it, so 12 mon is 2.36 V when mode 1 takes effect.
-The results below are those of that run in the last clean-clone sign-off
-run.
+starts where step 1 leaves the part after another module's read: out
+at 0 V, each stopped half at the levels that a discharge leaves, and the
+monitor lagging at 3 V/12. mon shares its charge with the tap's side of
+the string when the run's own mode 6 frame enables it, so 12 mon is 2.36 V
+when mode 1 takes effect. The results below are those of that run in the
+last clean-clone sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -681,7 +684,8 @@ string's resistance, about 1.07 MOhm. A 1 GOhm input therefore reads
 0.11% low and a 100 MOhm input about 1.1% low. With 10 pF the monitor
 settles with a time constant of 11.4 us (testmode run), and a smaller
 input capacitance shortens it. The read times of section 5.4 hold for any
-input within these limits.
+input within these limits only when 12 mon starts near 2.4 V as the
+module is selected (section 5.4, step 3).
 
 6.3 Back-end During Test
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -641,3 +641,9 @@ taken and the run that covers it.
        release level reads 212 to 234% and fails at every corner (sign-off
        run, faults). On a copy of startup with rst_n tied high the pin read
        222% while ctrl's outputs still showed mode 0 (design note 61).
+   * - 28
+     - The datasheet claimed the three-read estimate from any monitor
+       start; from 12 mon at 0 V it reads high.
+     - First read after power-up misses 1%
+     - Datasheet states the 2.4 V start.
+     - testmode, from 2.36 V; none from 0 V.

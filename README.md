@@ -52,7 +52,7 @@ specification's and sit at the 4.5 V code unless a code is given.
 | model_agreement, out at 30 uA forced on | at most 50 mV | 0.41 to 2.93 mV | model against the extracted pump module | model, five corners, core window once the module pairs agree within 5% |
 | vnl_equation, module V_NL against the stack-up equation | at most 5% | 3.71 to 4.75% | extracted module | model, five corners |
 | req_equation, module Req over 3/(f C) | 0.8 to 1.5 | 0.935 to 0.948 | extracted module | model, five corners |
-| testmode_monitor, 12 mon against out | at most 1% | 0.007% | extracted pump module, routed ctrl in Icarus | testmode, tt_1v55_27c models at the 1.45 V test supply |
+| testmode_monitor, 12 mon against out | at most 1% | 0.007% | extracted pump module, routed ctrl in Icarus | testmode, tt_1v55_27c models at the 1.45 V test supply, 12 mon at 2.36 V as module 0 is selected |
 | testmode_isolation, edges on the other modules | 0 | 0 | extracted pump module, routed ctrl in Icarus | testmode, tt_1v55_27c models at the 1.45 V test supply |
 | logic_bench, failed checks | 0 | 0 | ctrl RTL around the model | logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | ctrl RTL | logic |
@@ -140,10 +140,13 @@ current outside the designed 100 to 400 nA as not settled, so a reference
 that never starts fails bias_startup.
 
 Module reads are made at the 1.45 V test supply. The testmode bench starts
-where a discharge leaves the part (out at 0 V, 12 mon at 3 V), sends mode 6
-and then mode 1 through ctrl on real edges, and reads as the tester does:
-three 1 us reads 9, 13 and 17 us after mode 1, with the monitor's
-single-pole settling extrapolated from them. The model's mon settles
+where a discharge after another module's read leaves the part (out at 0 V,
+12 mon at 3 V), sends mode 6 and then mode 1 through ctrl on real edges,
+and reads as the tester does: three 1 us reads 9, 13 and 17 us after
+mode 1, with the monitor's single-pole settling extrapolated from them.
+The extrapolation is within 1% only from 12 mon near 2.4 V at the
+selection, as in this run; from mon at 0 V, as in the first read after
+power-up, it reads high (datasheet, section 5.4). The model's mon settles
 towards v/12 through the tap's 1.07 MOhm into the tester's 10 pF.
 
 regulate, restart and forced save the nets of modules 0 and 1
