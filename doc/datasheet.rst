@@ -583,10 +583,9 @@ k-1 in mode k as follows:
    impedance (section 6.2). V_NL is the level that the three reads point
    to, m3 + (m3 - m2)^2/((m2 - m1) - (m3 - m2)). The three reads give V_NL
    within 1% only when 12 mon starts near 2.4 V as mode k takes effect,
-   as in the testmode run of section 5.5, which starts where another
-   module's read and step 1 leave the part. A read that starts with mon
-   at 0 V, as the first read after power-up does, meets step 1 at once
-   but fails this and reads high.
+   as in the testmode run of section 5.5. A read that starts with mon at
+   0 V, as the first read after power-up does, meets step 1 at once but
+   fails this and reads high.
 4. After the last module, send mode 6 with the discharge path closed
    until 12 mon is below 3 V, then mode 0.
 
