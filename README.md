@@ -207,7 +207,10 @@ of `/usr/bin/time -v`, clean clone of revision 79ec5c0, empty HOME) and
 36.9 minutes on 8 cores, within the 180 that a 2-core CI machine allows.
 A later clean-clone run of revision 80ff877, which changed only documents
 and shared two helper functions between scripts, took 154.5 CPU-minutes
-and 34.7 minutes with the same figures.
+and 34.7 minutes with the same figures. The last clean-clone run, of
+revision 6a3e9ff, which changed only documents, took 54.2 CPU-minutes
+(User time 3254.6 s) and 13.5 minutes on 8 cores of a faster host, with
+the same figures; the table's times are those of the run of 79ec5c0.
 The five planted faults of the boost configuration took 9.2 minutes on 8
 cores. No run took more than 9.9 minutes (testmode, 595 s).
 
